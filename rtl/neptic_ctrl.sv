@@ -1,0 +1,126 @@
+`timescale 1ns / 1ps
+
+module neptic_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        fast,
+    input  logic        v,
+    output logic        rstl,
+    output logic        sel,
+    output logic [15:0] dout,
+    output logic        drdy,
+    output logic        busy,
+    output logic        ovr
+);
+
+    typedef enum logic [1:0] {IDLE, RESET, SETTLE, RUN} state_t;
+
+    // 32768 / (0.75 W) in Q10: W = 8256 at 128 cycles, 528 at 32
+    localparam int SCALE_128 = 5419;
+    localparam int SCALE_32  = 84733;
+
+    state_t             state;
+    logic               start_q;
+    logic               fast_q;
+    logic               done;
+    logic [6:0]         count;
+    logic signed [8:0]  a1;
+    logic signed [14:0] a2;
+
+    logic               start_edge;
+    logic signed [8:0]  a1_next;
+    logic signed [14:0] a2_next;
+    logic signed [1:0]  bit_value;
+    logic [6:0]         last;
+    logic signed [33:0] product;
+    logic signed [23:0] rounded;
+
+    assign start_edge = start & ~start_q;
+    assign bit_value  = v ? 2'sd1 : -2'sd1;
+    assign a1_next    = a1 + bit_value;
+    assign a2_next    = a2 + a1_next;
+    assign last       = fast_q ? 7'd31 : 7'd127;
+
+    // the decimator's result is scaled one cycle after the last bit
+    assign product = a2 * (fast_q ? SCALE_32 : SCALE_128);
+    assign rounded = (product + 34'sd512) >>> 10;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state   <= IDLE;
+            start_q <= 1'b0;
+            fast_q  <= 1'b0;
+            done    <= 1'b0;
+            count   <= '0;
+            a1      <= '0;
+            a2      <= '0;
+            rstl    <= 1'b0;
+            sel     <= 1'b0;
+            busy    <= 1'b0;
+        end else begin
+            start_q <= start;
+            sel     <= ~sel;
+            done    <= 1'b0;
+            rstl    <= 1'b0;
+
+            if (done)
+                busy <= 1'b0;
+
+            if (start_edge) begin
+                state  <= RESET;
+                fast_q <= fast;
+                busy   <= 1'b1;
+                rstl   <= 1'b1;
+            end else begin
+                case (state)
+                    // the clock generator retimes the reset by one cycle
+                    RESET: state <= SETTLE;
+
+                    // the bit held through the analog reset presets A2
+                    SETTLE: begin
+                        a1    <= '0;
+                        a2    <= v ? 15'sd1 : -15'sd1;
+                        count <= '0;
+                        state <= RUN;
+                    end
+
+                    RUN: begin
+                        a1    <= a1_next;
+                        a2    <= a2_next;
+                        count <= count + 7'd1;
+                        if (count == last) begin
+                            state <= IDLE;
+                            done  <= 1'b1;
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dout <= '0;
+            drdy <= 1'b0;
+            ovr  <= 1'b0;
+        end else begin
+            drdy <= done;
+            if (done) begin
+                if (rounded > 24'sd32767) begin
+                    dout <= 16'h7fff;
+                    ovr  <= 1'b1;
+                end else if (rounded < -24'sd32768) begin
+                    dout <= 16'h8000;
+                    ovr  <= 1'b1;
+                end else begin
+                    dout <= rounded[15:0];
+                    ovr  <= 1'b0;
+                end
+            end
+        end
+    end
+
+endmodule
