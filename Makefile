@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := tg intcap ota adder ncbuf comp clkgen bias
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists logic clean
+.PHONY: all netlists logic unit convert test clean
 
 all: netlists logic
 
@@ -21,6 +21,22 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  --netlist_path build -N $*.spice $<
 	@test -s $@
+
+unit:
+	python3 -m pytest -q tests
+
+# three 128-cycle conversions at the typical corner, whole circuit with its logic
+convert: all
+	signoff sim signoff/neptic.toml conv128 --corner tt
+
+# everything CI runs: build, unit tests, then sign-off of every configuration
+test: all unit
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

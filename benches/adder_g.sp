@@ -24,7 +24,7 @@ voutn outn 0 pwl(0 {vdd/2} 1u {vdd/2} {1u+e} {vdd/2-ux/2} 1.9u {vdd/2-ux/2} {1.9
 * clock phases: cycle 0 is the conversion reset
 vpa pa 0 pulse(0 {vdd} {ts+e} e e {th-e} ts)
 vpab pab 0 pulse({vdd} 0 {ts+e} e e {th-e} ts)
-vpc pc 0 pulse(0 {vdd} {ts+th+e} e e {th-3*e} ts)
+vpc pc 0 pulse(0 {vdd} {ts+th+e} e e 32n ts)
 vp2 p2 0 pulse(0 {vdd} {th+60n} e e 430n ts)
 vp2b p2b 0 pulse({vdd} 0 {th+60n} e e 430n ts)
 vrst rst 0 pwl(0 {vdd} 1u {vdd} {1u+e} 0)
@@ -109,13 +109,4 @@ echo "weight_v = $&weight_v"
 echo "weight_x = $&weight_x"
 .endc
 
-* stand-ins until the cells are listed: signoff drops these when they are
-.subckt ncbuf VDD VSS INP INN OUTP OUTN IB
-e1 OUTP VSS INP VSS 1
-e2 OUTN VSS INN VSS 1
-.ends
-.subckt comp VDD VSS INP INN CLK Q QB
-c1 INP VSS 20f
-c2 INN VSS 20f
-.ends
 .end

@@ -2,11 +2,9 @@
 .subckt modulator VDD VSS VREF INP INN CLK RSTL SELL VBIT
 xbias VDD VSS IBO IBB VCMI VCMO bias
 
-xclk VDD VSS CLK V RSTQ SELQ PA PAB PC P1 P1D P1DB P2 P2B DP DPB DN DNB CV1 CV1B CV0 CV0B
-+ RST RSTB SA SAB CA CAB ZA ZAB SB SBB CB CBB ZB ZBB ZG ZGB clkgen
+xclk VDD VSS CLK V RSTQ SELQ PA PAB PC P1 P1B P1D P1DB P2 P2B DP DPB DN DNB CV1 CV1B CV0 CV0B
++ RST RSTB SA SAB CA CAB ZA ZAB SB SBB CB CBB ZB ZBB clkgen
 
-* p1b and p2b for the CMFB switches
-xi1 P1 VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_1
 xint VDD VSS INP INN VREF VCMI VCMO IBO OUTP OUTN P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB integrator
 
 xadd VDD VSS INP INN OUTP OUTN VREF VCMI VCMO GP GN BUFP BUFN PA PAB P2 P2B CV1 CV1B CV0 CV0B

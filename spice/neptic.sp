@@ -6,12 +6,12 @@ xmod VDD VSS VREF INP INN CLK RSTL SELL VBIT modulator
 
 * bridges at VDD/2; their delays are set, since the default of 1 ns would shift the logic
 ain [CLK RST_N START FAST VBIT] [dclk drst_n dstart dfast dbit] neptic_in
-.model neptic_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
+.model neptic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 alogic [dclk drst_n dstart dfast dbit]
 + [drstl dsel d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddrdy dbusy dovr] neptic_logic
 
 aout [drstl dsel d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddrdy dbusy dovr]
 + [RSTL SELL D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY BUSY OVR] neptic_out
-.model neptic_out dac_bridge out_low=0 out_high=1.8 t_rise=1n t_fall=1n
+.model neptic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .ends

@@ -1,0 +1,179 @@
+clock generator phases, gaps, strobe lead, edges and retiming
+
+vdd vdd 0 {vdd}
+vhalf half 0 {vdd/2}
+vlow low 0 {0.1*vdd}
+vhigh high 0 {0.9*vdd}
+
+* clk rises at 0.5 us; v changes just after each strobe, rstl and sell 1 ns after the rising clk edge
+vclk clks 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
+rclk clks clk 100
+vv vs 0 pulse(0 {vdd} 1005n 2n 2n 998n 2u)
+rv vs v 100
+vrstl rstls 0 pwl(0 0 1501n 0 1503n {vdd} 2501n {vdd} 2503n 0)
+rrstl rstls rstl 100
+vsell sells 0 pulse(0 {vdd} 501n 2n 2n 998n 2u)
+rsell sells sell 100
+
+x1 vdd 0 clk v rstl sell pa pab pc p1 p1b p1d p1db p2 p2b dp dpb dn dnb cv1 cv1b cv0 cv0b rst rstb
++ sa sab ca cab za zab sb sbb cb cbb zb zbb clkgen
+
+* gate and wiring load on every output
+cl1 pa 0 20f
+cl2 pab 0 20f
+cl3 pc 0 20f
+cl4 p1 0 20f
+cl5 p1d 0 20f
+cl6 p1db 0 20f
+cl7 p2 0 20f
+cl8 p2b 0 20f
+cl9 dp 0 20f
+cl10 dpb 0 20f
+cl11 dn 0 20f
+cl12 dnb 0 20f
+cl13 cv1 0 20f
+cl14 cv1b 0 20f
+cl15 cv0 0 20f
+cl16 cv0b 0 20f
+cl17 rst 0 20f
+cl18 rstb 0 20f
+cl19 sa 0 20f
+cl20 sab 0 20f
+cl21 ca 0 20f
+cl22 cab 0 20f
+cl23 za 0 20f
+cl24 zab 0 20f
+cl25 sb 0 20f
+cl26 sbb 0 20f
+cl27 cb 0 20f
+cl28 cbb 0 20f
+cl29 zb 0 20f
+cl30 zbb 0 20f
+cl31 p1b 0 20f
+
+* a coarse step needs tight tolerances: at the defaults the edges blur and the flip-flops race through at ff_hot
+.option trtol=1 reltol=1e-4
+
+.control
+save v(clk) v(v) v(x1.p2d) v(x1.sel) v(half) v(low) v(high) i(vdd)
+save v(pa) v(pab) v(pc) v(p1) v(p1d) v(p1db) v(p2) v(p2b) v(dp) v(dpb) v(dn) v(dnb) v(cv1) v(cv1b) v(cv0) v(cv0b) v(rst) v(rstb) v(sa) v(sab) v(ca) v(cab) v(za) v(zab) v(sb) v(sbb) v(cb) v(cbb) v(zb) v(zbb) v(p1b)
+tran 1n 5.6u
+meas tran vh find v(half) at=10n
+meas tran vl find v(low) at=10n
+meas tran vt find v(high) at=10n
+
+* non-overlap gaps, two cycles
+meas tran ga1 trig v(x1.p2d) val=$&vh fall=1 td=3.45u targ v(p1) val=$&vh rise=1 td=3.45u
+meas tran gb1 trig v(p1d) val=$&vh fall=1 td=3.95u targ v(p2) val=$&vh rise=1 td=3.95u
+meas tran ga2 trig v(x1.p2d) val=$&vh fall=1 td=4.45u targ v(p1) val=$&vh rise=1 td=4.45u
+meas tran gb2 trig v(p1d) val=$&vh fall=1 td=4.95u targ v(p2) val=$&vh rise=1 td=4.95u
+let gap_min_ns = 1e9 * min(min(ga1, gb1), min(ga2, gb2))
+let gap_max_ns = 1e9 * max(max(ga1, gb1), max(ga2, gb2))
+echo "gap_min_ns = $&gap_min_ns"
+echo "gap_max_ns = $&gap_max_ns"
+
+* strobe lead and falling-edge lags
+meas tran sl1 trig v(pc) val=$&vh rise=1 td=3.95u targ v(p1) val=$&vh fall=1 td=3.95u
+meas tran sl2 trig v(pc) val=$&vh rise=1 td=4.95u targ v(p1) val=$&vh fall=1 td=4.95u
+let strobe_lead_ns = 1e9 * min(sl1, sl2)
+echo "strobe_lead_ns = $&strobe_lead_ns"
+meas tran lag1 trig v(p1) val=$&vh fall=1 td=3.95u targ v(p1d) val=$&vh fall=1 td=3.95u
+meas tran lag2 trig v(p2) val=$&vh fall=1 td=4.45u targ v(x1.p2d) val=$&vh fall=1 td=4.45u
+let p1d_lag_ns = 1e9 * lag1
+let p2d_lag_ns = 1e9 * lag2
+echo "p1d_lag_ns = $&p1d_lag_ns"
+echo "p2d_lag_ns = $&p2d_lag_ns"
+meas tran pcd trig v(pa) val=$&vh fall=1 td=3.95u targ v(pc) val=$&vh rise=1 td=3.95u
+let pc_after_pa_ns = 1e9 * pcd
+echo "pc_after_pa_ns = $&pc_after_pa_ns"
+
+* slowest 10-90 % edge
+let edge = 0
+foreach node p1 p1d p2 x1.p2d pc
+  meas tran er trig v($node) val=$&vl rise=1 td=3.45u targ v($node) val=$&vt rise=1 td=3.45u
+  meas tran ef trig v($node) val=$&vt fall=1 td=3.45u targ v($node) val=$&vl fall=1 td=3.45u
+  let edge = max(edge, max(er, ef))
+  unlet er ef
+end
+let edge_max_ns = 1e9 * edge
+echo "edge_max_ns = $&edge_max_ns"
+
+* rst and sel move only between p2d falling and p1 rising
+let retime_ok = 1
+foreach k 2.45e-6 3.45e-6 4.45e-6
+  meas tran tp2d when v(x1.p2d)=$&vh fall=1 td=$k
+  meas tran tp1 when v(p1)=$&vh rise=1 td=$k
+  meas tran tsel when v(x1.sel)=$&vh cross=1 td=$k
+  let retime_ok = retime_ok * (tsel gt tp2d) * (tsel lt tp1)
+  unlet tp2d tp1 tsel
+end
+meas tran tp2d when v(x1.p2d)=$&vh fall=1 td=2.45u
+meas tran tp1 when v(p1)=$&vh rise=1 td=2.45u
+meas tran trst when v(rst)=$&vh rise=1 td=2.45u
+let retime_ok = retime_ok * (trst gt tp2d) * (trst lt tp1)
+unlet tp2d tp1
+meas tran tp2d when v(x1.p2d)=$&vh fall=1 td=3.45u
+meas tran tp1 when v(p1)=$&vh rise=1 td=3.45u
+meas tran trstf when v(rst)=$&vh fall=1 td=3.45u
+let retime_ok = retime_ok * (trstf gt tp2d) * (trstf lt tp1)
+echo "retime_ok = $&retime_ok"
+
+* supply current over two cycles
+meas tran iavg avg i(vdd) from=3.5u to=5.5u
+let idd_ua = -1e6 * iavg
+echo "idd_ua = $&idd_ua"
+* every output follows its function in the middle of each phase
+set half = "$&vh"
+linearize
+let logic_ok = 1
+foreach k 2750 3250 3750 4250 4750 5250
+  let b_hi = v(clk)[$k] gt $half
+  let b_bit = v(v)[$k] gt $half
+  let b_sel = v(x1.sel)[$k] gt $half
+  let b_pa = v(pa)[$k] gt $half
+  let b_pab = v(pab)[$k] gt $half
+  let b_pc = v(pc)[$k] gt $half
+  let b_p1 = v(p1)[$k] gt $half
+  let b_p1d = v(p1d)[$k] gt $half
+  let b_p1db = v(p1db)[$k] gt $half
+  let b_p2 = v(p2)[$k] gt $half
+  let b_p2b = v(p2b)[$k] gt $half
+  let b_dp = v(dp)[$k] gt $half
+  let b_dpb = v(dpb)[$k] gt $half
+  let b_dn = v(dn)[$k] gt $half
+  let b_dnb = v(dnb)[$k] gt $half
+  let b_cv1 = v(cv1)[$k] gt $half
+  let b_cv1b = v(cv1b)[$k] gt $half
+  let b_cv0 = v(cv0)[$k] gt $half
+  let b_cv0b = v(cv0b)[$k] gt $half
+  let b_rst = v(rst)[$k] gt $half
+  let b_rstb = v(rstb)[$k] gt $half
+  let b_sa = v(sa)[$k] gt $half
+  let b_sab = v(sab)[$k] gt $half
+  let b_ca = v(ca)[$k] gt $half
+  let b_cab = v(cab)[$k] gt $half
+  let b_za = v(za)[$k] gt $half
+  let b_zab = v(zab)[$k] gt $half
+  let b_sb = v(sb)[$k] gt $half
+  let b_sbb = v(sbb)[$k] gt $half
+  let b_cb = v(cb)[$k] gt $half
+  let b_cbb = v(cbb)[$k] gt $half
+  let b_zb = v(zb)[$k] gt $half
+  let b_zbb = v(zbb)[$k] gt $half
+  let b_p1b = v(p1b)[$k] gt $half
+  let b_lo = 1 - b_hi
+  let want = (b_pa eq b_hi) * (b_pc eq 0) * (b_p1 eq b_hi) * (b_p1d eq b_hi) * (b_p2 eq b_lo)
+  let want = want * (b_dp eq b_lo * b_bit) * (b_dn eq b_lo * (1 - b_bit)) * (b_cv1 eq b_hi * b_bit) * (b_cv0 eq b_hi * (1 - b_bit))
+  let want = want * (b_sa eq b_hi * b_sel * (1 - b_rst)) * (b_sb eq b_hi * (1 - b_sel) * (1 - b_rst))
+  let want = want * (b_ca eq b_hi * (1 - b_sel) * (1 - b_rst)) * (b_cb eq b_hi * b_sel * (1 - b_rst))
+  let want = want * (b_za eq max(b_lo * b_sel, b_rst)) * (b_zb eq max(b_lo * (1 - b_sel), b_rst))
+  let want = want * (b_pab ne b_pa) * (b_p1db ne b_p1d) * (b_p2b ne b_p2) * (b_dpb ne b_dp) * (b_dnb ne b_dn) * (b_cv1b ne b_cv1) * (b_cv0b ne b_cv0)
+  let want = want * (b_rstb ne b_rst) * (b_sab ne b_sa) * (b_cab ne b_ca) * (b_zab ne b_za) * (b_sbb ne b_sb) * (b_cbb ne b_cb) * (b_zbb ne b_zb) * (b_p1b ne b_p1)
+  let logic_ok = logic_ok * want
+end
+echo "logic_ok = $&logic_ok"
+* the strobe is high from the falling clk edge until p1 falls
+let pc_ok = (v(pc)[3020] gt $half) * (v(pc)[4020] gt $half) * (v(pc)[3080] lt $half) * (v(pc)[4080] lt $half)
+echo "pc_ok = $&pc_ok"
+.endc
+.end

@@ -1,0 +1,158 @@
+ota common-mode loop gain in the integrating phase
+.option reltol=1e-5 vntol=1e-8 method=gear
+
+* supplies and references
+vdda vdda 0 {vdd}
+vdd vdd 0 {vdd}
+vrefs vrefs 0 {vref}
+rref vrefs vref 10
+cref vref 0 100n
+vcmis vcmis 0 {0.25*vdd}
+rcmi vcmis vcmi 1k
+ccmi vcmi 0 10p
+vcmos vcmos 0 {0.5*vdd}
+rcmo vcmos vcmo 1k
+ccmo vcmo 0 10p
+ib ib 0 5u
+
+* zero input, u = 0
+vinps inps 0 0.4
+rinp inps inp 1k
+cinp inp 0 2p
+vinns inns 0 0.4
+rinn inns inn 1k
+cinn inn 0 2p
+
+* phases: a reset sample from t = 0, then p2 with dn from 516 ns; the dc values hold p2 for the ac
+vp1 p1s 0 dc 0 pwl(0 {vdd} 498n {vdd} 500n 0)
+vp1b p1bs 0 dc {vdd} pwl(0 0 498n 0 500n {vdd})
+vp1d p1ds 0 dc 0 pwl(0 {vdd} 501n {vdd} 503n 0)
+vp1db p1dbs 0 dc {vdd} pwl(0 0 501n 0 503n {vdd})
+vp2 p2s 0 dc {vdd} pwl(0 0 513n 0 515n {vdd})
+vp2b p2bs 0 dc 0 pwl(0 {vdd} 513n {vdd} 515n 0)
+vdn dns 0 dc {vdd} pwl(0 0 513n 0 515n {vdd})
+vdnb dnbs 0 dc 0 pwl(0 {vdd} 513n {vdd} 515n 0)
+vdp dps 0 0
+vdpb dpbs 0 {vdd}
+vrst rsts 0 dc 0 pwl(0 {vdd} 480n {vdd} 482n 0)
+vrstb rstbs 0 dc {vdd} pwl(0 0 480n 0 482n {vdd})
+rp1 p1s p1 100
+rp1b p1bs p1b 100
+rp1d p1ds p1d 100
+rp1db p1dbs p1db 100
+rp2 p2s p2 100
+rp2b p2bs p2b 100
+rdn dns dn 100
+rdnb dnbs dnb 100
+rdp dps dp 100
+rdpb dpbs dpb 100
+rrst rsts rst 100
+rrstb rstbs rstb 100
+
+* ota side of the break: adder load, output wiring and a replica of the ci and cs network
+xota vdda 0 sump sumn ap an vcmo ib p1 p1b p2 p2b ota
+cloadp ap 0 0.15p
+cloadn an 0 0.15p
+crepp ap repp 1p
+crepn an repn 1p
+csrp repp 0 0.45p
+csrn repn 0 0.45p
+
+* the differential break of the ota_pm bench, kept closed here
+lbrkp ap bp 1e-12
+lbrkn an bn 1e-12
+cbrkp bp injp 1e-18
+cbrkn bn injn 1e-18
+vinjp injp 0 dc 0
+vinjn injn 0 dc 0
+
+* the cm loop is broken at the cmfb node: forced in ac through a large capacitor for the forward
+* gain, then released and driven by a common-mode current at the outputs for the sense gain
+ccmac xota.cmfb cmac 1e-18
+vcmac cmac 0 dc 0 ac 1
+icmp 0 ap dc 0 ac 0
+icmn 0 an dc 0 ac 0
+
+* network side
+xcap vdd 0 inp inn vref vcmi vcmo sump sumn bp bn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
+
+* capacitor-only nodes: the cmfb node starts at its reference, and for the operating point each
+* node is held by the transient's charge on its capacitor (ci, or the cmfb sense capacitors)
+* through a fixture that is a short at dc and open in ac
+.model swfix sw(vt=0.5 vh=0.1 ron=1 roff=1e18)
+vstart start 0 dc 0 pwl(0 1 20n 1 21n 0)
+vhold hold 0 dc 1 pwl(0 0 1u 0)
+vboth both 0 dc 1 pwl(0 1 20n 1 21n 0)
+sstart xota.cmfb xota.bn start 0 swfix
+vfsn bp fsn dc {0.25*vdd}
+lfsn fsn fsn1 1e-9
+sfsn fsn1 sumn hold 0 swfix
+vfsp bn fsp dc {0.25*vdd}
+lfsp fsp fsp1 1e-9
+sfsp fsp1 sump hold 0 swfix
+ecm outcm 0 vol='(v(ap) + v(an)) / 2'
+vfcm outcm fcm dc {0.25*vdd}
+lfcm fcm fcm1 1e-9
+sfcm fcm1 xota.cmfb hold 0 swfix
+sfrp repp frp1 both 0 swfix
+lfrp frp1 vcmi 1e-9
+sfrn repn frn1 both 0 swfix
+lfrn frn1 vcmi 1e-9
+
+.control
+save v(ap) v(an) v(bp) v(bn) v(sump) v(sumn) v(vcmi) v(xota.cmfb) v(xota.bn) v(xota.fa) v(xota.fb) i(vdda)
+tran 0.5n 2.5u
+let n = length(time) - 1
+let end_ap = v(ap)[n]
+let end_an = v(an)[n]
+let end_fa = v(xota.fa)[n]
+let end_fb = v(xota.fb)[n]
+let ci_p = v(bp)[n] - v(sumn)[n]
+let ci_n = v(bn)[n] - v(sump)[n]
+let cc = (v(ap)[n] + v(an)[n]) / 2 - v(xota.cmfb)[n]
+alter vfsn dc = ci_p
+alter vfsp dc = ci_n
+alter vfcm dc = cc
+foreach fixture lfsp lfsn lfcm lfrp lfrn
+  alter $fixture = 1e12
+end
+
+op
+let err = abs(v(ap) - tran1.end_ap)
+let err = max(err, abs(v(an) - tran1.end_an))
+let err = max(err, abs(v(xota.fa) - tran1.end_fa))
+let err = max(err, abs(v(xota.fb) - tran1.end_fb))
+let err = max(err, abs(v(sump) - tran1.v(sump)[tran1.n]))
+let err = max(err, abs(v(sumn) - tran1.v(sumn)[tran1.n]))
+let err = max(err, abs(v(xota.cmfb) - tran1.v(xota.cmfb)[tran1.n]))
+let op_check_mv = err * 1000
+let itotal_ua = -i(vdda) * 1e6
+echo "op_check_mv = $&op_check_mv"
+echo "itotal_ua = $&itotal_ua"
+set op_check = "$&op_check_mv"
+
+alter ccmac = 1
+ac dec 40 1 1g
+let forward = (v(ap) + v(an)) / 2 / v(xota.cmfb)
+alter ccmac = 1e-18
+alter @vcmac[acmag] = 0
+alter @icmp[acmag] = 1u
+alter @icmn[acmag] = 1u
+ac dec 40 1 1g
+let sense = v(xota.cmfb) / ((v(ap) + v(an)) / 2)
+let tloop = -ac1.forward * sense
+let tloop_db = db(tloop)
+let tloop_ph = 180 / pi * cph(tloop)
+meas ac fc when tloop_db = 0
+meas ac phc find tloop_ph at = fc
+let fc_mhz = fc / 1e6
+let dc_db = tloop_db[0]
+let pm_deg = 180 + phc
+if $op_check > 5
+  let pm_deg = 0
+end
+echo "loop_dc_db = $&dc_db"
+echo "fc_mhz = $&fc_mhz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,11 @@
+neptic: three 128-cycle conversions at -90 %, +90 % and 0 of full scale
+.param fs=0.6 cm=0.4 e=2n tc=1u fast=0
+* the CMFB settles within about 10 cycles of power-up, before the first start
+.param t1=10.2u t2=144.2u t3=278.2u tend=411u
+
+.include $ROOT/spice/integrator.sp
+.include $ROOT/spice/modulator.sp
+.include $ROOT/spice/neptic.sp
+.model neptic_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/neptic_ctrl.vvp"]
+.include $ROOT/benches/conversion.inc
+.end

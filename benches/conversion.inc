@@ -1,0 +1,50 @@
+* three conversions at -90 %, +90 % and 0 of full scale, each after a channel switch
+xdut vdd 0 vrefp inp inn clkp rstnp startp fastp
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy busy ovr neptic
+
+vdd vdd 0 {vdd}
+vref vrefs 0 {vref}
+rref vrefs vrefp 10
+cref vrefp 0 100n
+
+* inputs change 1 us before each start, as after a channel switch
+vinp inps 0 pwl(0 {cm} {t1-1u} {cm} {t1-1u+e} {cm-0.45*fs} {t2-1u} {cm-0.45*fs} {t2-1u+e} {cm+0.45*fs}
++ {t3-1u} {cm+0.45*fs} {t3-1u+e} {cm})
+vinn inns 0 pwl(0 {cm} {t1-1u} {cm} {t1-1u+e} {cm+0.45*fs} {t2-1u} {cm+0.45*fs} {t2-1u+e} {cm-0.45*fs}
++ {t3-1u} {cm-0.45*fs} {t3-1u+e} {cm})
+rinp inps inp 1k
+rinn inns inn 1k
+cinp inp 0 2p
+cinn inn 0 2p
+
+* clock and logic inputs
+vclk clks 0 pulse(0 {vdd} 0 e e {tc/2-e} tc)
+rclk clks clkp 100
+vrst rsts 0 pwl(0 0 2u 0 {2u+e} {vdd})
+rrst rsts rstnp 100
+vstart starts 0 pwl(0 0 {t1} 0 {t1+e} {vdd} {t1+1u} {vdd} {t1+1u+e} 0
++ {t2} 0 {t2+e} {vdd} {t2+1u} {vdd} {t2+1u+e} 0 {t3} 0 {t3+e} {vdd} {t3+1u} {vdd} {t3+1u+e} 0)
+rstart starts startp 100
+vfast fasts 0 {fast*vdd}
+rfast fasts fastp 100
+
+.tran 2n {tend} 0 20n
+
+.control
+option method=gear
+save v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(drdy) v(ovr)
+run
+let code = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7)
++ + 256*v(d8) + 512*v(d9) + 1024*v(d10) + 2048*v(d11) + 4096*v(d12) + 8192*v(d13) + 16384*v(d14)
++ - 32768*v(d15)) / @vdd[dc]
+let half = @vdd[dc] / 2
+meas tran ready1 when v(drdy)=$&half rise=1
+meas tran ready2 when v(drdy)=$&half rise=2
+meas tran ready3 when v(drdy)=$&half rise=3
+let at1 = ready1 + 0.5u
+let at2 = ready2 + 0.5u
+let at3 = ready3 + 0.5u
+meas tran dout_neg find code at=$&at1
+meas tran dout_pos find code at=$&at2
+meas tran dout_mid find code at=$&at3
+.endc

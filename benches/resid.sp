@@ -1,0 +1,71 @@
+integrator state left by the conversion reset
+.option reltol=1e-5 vntol=1e-8 method=gear
+
+* supplies and references
+vdd vdd 0 {vdd}
+vrefs vrefs 0 {vref}
+rref vrefs vref 10
+cref vref 0 100n
+vcmis vcmis 0 {0.25*vdd}
+rcmi vcmis vcmi 1k
+ccmi vcmi 0 10p
+vcmos vcmos 0 {0.5*vdd}
+rcmo vcmos vcmo 1k
+ccmo vcmo 0 10p
+ib ib 0 5u
+
+* u = 0.5625 with dn: two packets of 0.5 V store x = +1.0 V, then the inputs go to vcmi
+vinps inps 0 pwl(0 0.625 2.9u 0.625 2.91u {0.25*vdd})
+rinp inps inp 1k
+cinp inp 0 2p
+vinns inns 0 pwl(0 0.175 2.9u 0.175 2.91u {0.25*vdd})
+rinn inns inn 1k
+cinn inn 0 2p
+
+* phases: cycle 0 resets, cycles 1 and 2 integrate, cycle 3 resets, x is read late in p1 of cycle 4
+vp1 p1s 0 pulse({vdd} 0 540n 2n 2n 478n 1u)
+vp1b p1bs 0 pulse(0 {vdd} 540n 2n 2n 478n 1u)
+vp1d p1ds 0 pulse({vdd} 0 543n 2n 2n 475n 1u)
+vp1db p1dbs 0 pulse(0 {vdd} 543n 2n 2n 475n 1u)
+vp2 p2s 0 pulse(0 {vdd} 555n 2n 2n 448n 1u)
+vp2b p2bs 0 pulse({vdd} 0 555n 2n 2n 448n 1u)
+vdn dns 0 pulse(0 {vdd} 555n 2n 2n 451n 1u)
+vdnb dnbs 0 pulse({vdd} 0 555n 2n 2n 451n 1u)
+vdp dps 0 0
+vdpb dpbs 0 {vdd}
+vrst rsts 0 pwl(0 {vdd} 1012n {vdd} 1014n 0 3012n 0 3014n {vdd} 4012n {vdd} 4014n 0)
+vrstb rstbs 0 pwl(0 0 1012n 0 1014n {vdd} 3012n {vdd} 3014n 0 4012n 0 4014n {vdd})
+rp1 p1s p1 100
+rp1b p1bs p1b 100
+rp1d p1ds p1d 100
+rp1db p1dbs p1db 100
+rp2 p2s p2 100
+rp2b p2bs p2b 100
+rdn dns dn 100
+rdnb dnbs dnb 100
+rdp dps dp 100
+rdpb dpbs dpb 100
+rrst rsts rst 100
+rrstb rstbs rstb 100
+
+* integrator core with the adder branch as load
+xota vdd 0 sump sumn outp outn vcmo ib p1 p1b p2 p2b ota
+xcap vdd 0 inp inn vref vcmi vcmo sump sumn outp outn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
+cloadp outp 0 0.15p
+cloadn outn 0 0.15p
+
+* the cmfb node has no dc path: tie it to its reference for the starting point only
+.model swfix sw(vt=0.5 vh=0.1 ron=1 roff=1e18)
+vfix fix 0 pwl(0 1 20n 1 21n 0)
+sfcm xota.cmfb xota.bn fix 0 swfix
+
+.control
+save v(outp) v(outn) v(sump) v(sumn)
+tran 0.5n 4.6u
+let x = v(outp) - v(outn)
+meas tran x_stored_v find x at=3000n
+meas tran x_left find x at=4530n
+let residue_mv = abs(x_left) * 1000
+echo "residue_mv = $&residue_mv"
+.endc
+.end

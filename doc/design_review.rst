@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+only the specification and the plan, and again after the first cut, from a
+second reading of the plan. Each finding below is a concrete failing case.
+The last column names the bench or test that covers it; a bench named here
+runs in every sign-off unless the row says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - DR1
+     - One noise-coupling capacitor cannot hold -e[n-1] in series and capture
+       e[n] in the same phase. Capture by charge sharing gives g < 1 (g = 0.5
+       leaves 12 LSB12 of residue).
+     - blocks conv128_mid and the model rows
+     - Two capacitors a half, used in alternate cycles and both cleared by the
+       conversion reset. The capture is driven by a unity-gain buffer (see
+       R2-1), so g is the buffer's gain.
+     - ``adder_g`` bench (g of each capacitor), ``conv128_mid``
+   * - DR2
+     - At g = 0.95 the loop alone gives 1.7 LSB12 of histogram INL and about
+       70 dB.
+     - blocks model_inl, model_sndr
+     - Window 0.98 <= g <= 1.02.
+     - ``tests/test_model.py`` (SQNR against g), ``adder_g``
+   * - DR3
+     - The stretch 74 dB is out of reach with the plain weights (74.1 dB with
+       no noise at all).
+     - stretch row unmet
+     - None within these weights. An optimal decimation filter is the route.
+     - ``model_sndr_stretch`` (pending with the model bench)
+   * - DR4
+     - Standard-Vt transmission gates have a dead band near mid-supply at
+       ss_cold, where VREF, VCMO and the OTA outputs sit.
+     - blocks settle and conv32 at ss_cold
+     - Low-Vt devices on every switch whose node lies between 0.6 and 1.1 V.
+     - ``tg`` bench (Ron over 0 to 1.3 V at every corner)
+   * - DR5
+     - State left on Ci after the reset enters the result unshaped.
+     - blocks conv32_mid at ss_cold
+     - At most 0.8 mV after reset at ss_cold. Conversions are ordered -90 %,
+       +90 %, 0.
+     - ``resid`` bench, ``conv32_mid``
+   * - DR6
+     - Shorting Ci leaves the OTA a follower with its PMOS inputs at VCMO.
+     - costs margin
+     - The reset ties the input plates of Ci to VCMI and its output plates to
+       VCMO.
+     - ``settle`` starts from the state after reset
+   * - DR7
+     - settle was bound to the OTA, while switches and arrays are in intcap.
+     - breaks settle
+     - settle is bound to intcap, and every integrator bench holds both cells.
+     - the locked row
+   * - DR8
+     - In the integrating phase the summing nodes and the CMFB node have no DC
+       path, so an AC bench's operating point is wrong.
+     - breaks ota_pm, cmfb_pm
+     - Fixtures that are shorts at DC and opens in AC, and an operating-point
+       check against the transient within 5 mV.
+     - ``ota_pm``, ``cmfb_pm``
+   * - DR9
+     - A comparator strobed at the end of p1 may still be deciding when p2
+       opens.
+     - costs settling margin
+     - The strobe comes at the falling clock edge and p1 ends about 40 ns
+       later; the gap is at least 5 ns at ff_hot.
+     - ``clkgen`` bench (gap and strobe lead), ``settle``
+   * - DR10
+     - The transients may not fit the CI time.
+     - costs margin
+     - A CPU budget for each bench, faults aimed at short rows, power from 20
+       cycles.
+     - README table of CPU time
+   * - DR11
+     - Truncated codes put the endpoint line half a code off.
+     - costs margin
+     - The error is taken from all 16 bits of DOUT.
+     - ``tests/test_conversion_error.py``
+   * - DR12
+     - The integrator state peak of 1.84 was b x, not x.
+     - cosmetic
+     - Relabelled.
+     - ``tests/test_model.py`` (peaks of b x, y and e)
+
+Second review
+-------------
+
+These cases came from a second reading of the plan, without simulation. Each
+was checked against the first cut by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R2-1
+     - Capturing the error from the floating comparator gate onto an equal
+       capacitor shares its charge, so g <= 0.5, and the old charge of the
+       capturing capacitor stays in.
+     - blocks every conversion row
+     - The capturing capacitor is cleared in the phase before it captures and
+       then tracks the gate through the unity-gain buffer ``ncbuf`` (gain
+       0.9996 at tt). The gate is cleared only by the conversion reset, so
+       its own capacitance keeps a charge that matches the stored error.
+     - ``adder_g`` (g of each capacitor), ``ncbuf`` (g_buf)
+   * - R2-2
+     - The noise-coupling path integrates common-mode error, 7 mV a cycle for
+       a 10 mV OTA output offset, which reaches a rail within 128 cycles.
+     - blocks conversions at corners
+     - The two bottom plates of the capturing capacitor are joined and left
+       floating while it tracks, after both plates were cleared to VCMO, so it
+       stores only the difference of the two halves. The adder node is
+       cleared every cycle, and the gate's common mode follows it with a leak
+       of about 0.03 a cycle.
+     - ``conv128_mid``, ``conv32_mid`` at every corner
+   * - R2-3
+     - The captured error subtracts a full-scale DAC level from an attenuated
+       y, adding a term -2.5 v[n-1] and up to 1.5 LSB12.
+     - costs accuracy
+     - The capture stores the gate voltage alone. The adder has a branch Cv,
+       equal to the input branch, that subtracts v[n-1] at the adder's own
+       attenuation.
+     - ``adder_g`` (weight_v = 1.000, weight_x = 2.515 at tt)
+   * - R2-4
+     - Capacitor select and reset change on the clock edge that ends P2,
+       racing the switches.
+     - corrupts the error each cycle
+     - The clock generator retimes SEL and RST with kit latches so that they
+       change only between the fall of P2D and the rise of P1.
+     - ``clkgen`` (retime_ok), conversion benches
+   * - R2-5
+     - bias_start passes when the bias never starts, since a current stuck at
+       10 pA is also its own final value.
+     - hides a dead bias
+     - The final value comes from an operating point of the same circuit that
+       must conduct (each current above half its design value), and a current
+       that never reaches it gives a large error.
+     - ``bias_start``, and the planted fault ``bias_startup_sense``
