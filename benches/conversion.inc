@@ -28,10 +28,11 @@ rstart starts startp 100
 vfast fasts 0 {fast*vdd}
 rfast fasts fastp 100
 
-.tran 2n {tend} 0 20n
+.tran 2n {tend} 0 5n
 
 .control
-option method=gear
+* a longer step lets the latched comparator flip over in the solver
+option method=gear klu
 save v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(drdy) v(ovr)
 run
 let code = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7)

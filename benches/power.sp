@@ -1,6 +1,7 @@
 neptic: analog supply power over 20 converting cycles at 1 MHz
 .param fs=0.6 cm=0.4 e=2n tc=1u
-.param t1=10.2u tstart=14u tstop=34u
+.param t1=10.2u tstop=34u
+* the average runs from 14 us to tstop, over 20 converting cycles
 
 .include $ROOT/spice/integrator.sp
 .include $ROOT/spice/modulator.sp
@@ -32,14 +33,15 @@ rstart starts startp 100
 vfast fasts 0 0
 rfast fasts fastp 100
 
-.tran 2n {tstop} 0 20n
-.meas tran ivdd avg i(vdd) from={tstart} to={tstop}
-.meas tran iref avg i(vref) from={tstart} to={tstop}
+.tran 2n {tstop} 0 5n
 
 .control
-option method=gear
+* a longer step lets the latched comparator flip over in the solver
+option method=gear klu
 save i(vdd) i(vref)
 run
+meas tran ivdd avg i(vdd) from=14u to=34u
+meas tran iref avg i(vref) from=14u to=34u
 let analog = -1e6 * (@vdd[dc] * ivdd + @vref[dc] * iref)
 let vdd_share = -1e6 * @vdd[dc] * ivdd
 echo "analog_uw = $&analog"

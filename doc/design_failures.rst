@@ -107,3 +107,21 @@ Bias bench load wired backwards
 The first ``bias_start`` load PMOS had its drain on VDD, so no current flowed.
 The bench's check that the operating point conducts caught it and printed
 err_pct = 100.
+
+Latched comparator flipped in the solver
+----------------------------------------
+With the conversion bench's largest step raised from 5 ns to 20 ns to save
+time, the StrongARM comparator, fully latched and with its strobe still high,
+changed state after a 12 ns step in about one conversion cycle in ten. The
+loop took the flipped bit as a decision, the adder state ran to 20 times its
+normal peak, and the 32-cycle codes came out at half scale at every corner.
+No such flip happens with steps of 5 ns, so the conversion and power benches
+keep 5 ns.
+
+Power bench ran twice
+---------------------
+The first power bench took its averages with ``.meas`` lines in the netlist
+and computed the power in the control block, where those results are not
+vectors. The control block failed, batch mode then ran the transient a second
+time, and in that run the logic's co-simulation came up with no ports. The
+averages are now taken in the control block.
