@@ -128,7 +128,9 @@ was checked against the first cut by the shortest run that shows it.
        stores only the difference of the two halves. The adder node is
        cleared every cycle, and the gate's common mode follows it with a leak
        of about 0.03 a cycle.
-     - ``conv128_mid``, ``conv32_mid`` at every corner
+     - ``conv128_mid`` at tt and ``conv32_mid`` at every corner. A 128-cycle
+       run at ss_cold and ff_hot is not done yet and stays on the pending
+       list.
    * - R2-3
      - The captured error subtracts a full-scale DAC level from an attenuated
        y, adding a term -2.5 v[n-1] and up to 1.5 LSB12.

@@ -8,10 +8,11 @@ xmod VDD VSS VREF INP INN CLK RSTL SELL VBIT modulator
 ain [CLK RST_N START FAST VBIT] [dclk drst_n dstart dfast dbit] neptic_in
 .model neptic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
+* digital nets get names of their own: SPICE names ignore case, so d15 would be the port D15
 alogic [dclk drst_n dstart dfast dbit]
-+ [drstl dsel d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddrdy dbusy dovr] neptic_logic
++ [drstl dsel q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ddrdy dbusy dovr] neptic_logic
 
-aout [drstl dsel d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddrdy dbusy dovr]
+aout [drstl dsel q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ddrdy dbusy dovr]
 + [RSTL SELL D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY BUSY OVR] neptic_out
 .model neptic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .ends

@@ -108,10 +108,11 @@ result.
 | `tools/schematics/` | the scripts that write the leaf schematics |
 | `spice/` | hand-written levels above: integrator, modulator, neptic |
 | `rtl/neptic_ctrl.sv` | conversion control and decimation |
-| `benches/` | ngspice testbenches and the conversion error measurement |
+| `benches/` | ngspice testbenches, the conversion error measurement, and the logic's self-checking bench and reset test in Icarus (`benches/logic/`) |
 | `model/loop.py` | difference-equation model of the loop and its decimation |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review and design failure notes |
+| `tests/` | unit tests of the model and the measurement, and the planted faults (`tests/faults/`) |
 
 ## CPU time of the benches
 
