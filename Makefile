@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := tg intcap ota adder ncbuf comp clkgen bias
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists logic unit convert test clean
+.PHONY: all netlists logic unit convert blocks test clean
 
 all: netlists logic
 
@@ -28,6 +28,13 @@ unit:
 # three 128-cycle conversions at the typical corner, whole circuit with its logic
 convert: all
 	signoff sim signoff/neptic.toml conv128 --corner tt
+
+# block benches that hold no locked row, at the three corners
+BLOCK_BENCHES := tg adder_g ncbuf comp clkgen resid
+blocks: all
+	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/neptic.toml $$bench --corner $$corner --out build/blocks/$$bench.$$corner || exit 1; \
+	done; done
 
 # everything CI runs: build, unit tests, then sign-off of every configuration
 test: all unit

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the specification and the plan, and again after the first cut, from a
 second reading of the plan. Each finding below is a concrete failing case.
-The last column names the bench or test that covers it; a bench named here
-runs in every sign-off unless the row says otherwise.
+The last column names the bench or test that covers it. The benches of locked
+rows (conv128, conv32, settle, ota_pm, cmfb_pm, bias_start, logic) run in every
+sign-off; the block benches without a locked row (tg, adder_g, ncbuf, comp,
+clkgen, resid) run with ``make blocks`` at the three corners, outside CI.
 
 First review
 ------------

@@ -21,7 +21,42 @@ code.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet) and from
+the sign-off run of 2026-12-21 (`signoff run signoff/neptic.toml` from a clean
+clone, as `.ci/run` does), except the block figures, which come from
+`make blocks` on the same day. The loop figures come from the numpy model.
+
+| row | limit | value | corner | from | status |
+|---|---|---|---|---|---|
+| conv128_mid | <= 2 LSB12 | 0.37 (codes -29535, +29513, -5) | tt | schematic, whole circuit with its logic | met |
+| conv32_mid | <= 1.5 LSB8 | 0.002, 0.324, 0.002 | tt, ss_cold, ff_hot | schematic, whole circuit with its logic | met |
+| conv32_mid_mc | <= 1.5 LSB8 | 0.00 to 1.91 (sample 2: 1.91) | tt, 10 mismatch samples | schematic | missed, pending |
+| settle | <= 0.025 % | 0.00020, 0.00021, 0.00025 | tt, ss_cold, ff_hot | schematic (the row asks for the extracted core) | met on the schematic |
+| ota_pm | >= 60 deg | 89.7, 91.9, 89.3 | tt, ss_cold, ff_hot | schematic | met on the schematic |
+| cmfb_pm | >= 45 deg | 86.1, 86.1, 86.5 | tt, ss_cold, ff_hot | schematic | met on the schematic |
+| bias_start | <= 1 % | 0.00015, 0.00014, 0.00010 | tt, ss_cold, ff_hot | schematic | met |
+| logic_bench | 0 failures | 0 | one run | logic in Icarus around a difference-equation model of the loop | met |
+| logic_reset | 0 unknown bits | 0 | one run | logic in Icarus | met |
+| power | <= 180 uW | analog share 69.2 uW (logic share not yet available) | tt | schematic | pending |
+| model_inl, model_sndr, agree | | not built | | | pending |
+| flow_violations, flow_slack_slow, flow_slack_fast | | not built | | | pending |
+| model_sndr_stretch (stretch) | >= 74 dB | not built; 73.9 dB from the numpy model with no noise | tt | model | printed only |
+
+Block figures (no locked row), at tt, ss_cold and ff_hot:
+
+| figure | tt | ss_cold | ff_hot | target |
+|---|---|---|---|---|
+| noise-coupling gain g, capacitors A and B (`adder_g`) | 1.004, 1.009 | 1.005, 1.007 | 1.003, 0.995 to 1.005 | 0.98 to 1.02 |
+| weight of the v[n-1] branch / of the x branch (`adder_g`) | 1.000 / 2.515 | 1.000 / 2.481 | 1.000 / 2.551 | 1 / 2.5 |
+| buffer gain g_buf (`ncbuf`) | 0.9996 | 0.9995 | 0.9994 | 0.997 to 1.003 |
+| switch Ron, 0 to 1.3 V (`tg`) | 1.0 kOhm | 3.4 kOhm | 0.7 kOhm | <= 5 kOhm |
+| reset residue on Ci (`resid`) | 0.00004 mV | 0.008 mV | 0.0005 mV | <= 0.8 mV |
+| comparator decision, 1 mV (`comp`) | 0.8 ns | 1.4 ns | 0.8 ns | <= 20 ns |
+| non-overlap gap (`clkgen`) | 10.6 ns | 16.9 ns | 8.2 ns | 5 to 30 ns |
+| strobe lead before P1 ends (`clkgen`) | 39.5 ns | 49.9 ns | 33.6 ns | >= 25 ns |
+
+Loop figures from the model (`tests/test_model.py`, g = 1): largest residue
+1.56 LSB12 at 128 cycles, 1.37 LSB8 at 32, SQNR 73.9 dB at -1 dBFS.
 
 ## Use
 
@@ -116,4 +151,20 @@ result.
 
 ## CPU time of the benches
 
-CPU_TABLE
+Measured in the sign-off run of 2026-12-21 on an 8-core machine, with up to
+eight simulations at once (one thread each). A run alone is about 40 %
+faster. The whole sign-off took 32 minutes of wall time and about 165
+core-minutes.
+
+| bench | runs | CPU time a run | budget a run |
+|---|---|---|---|
+| conv128 (411 us of the whole circuit) | 1 (tt) | 29 min | 20 min |
+| conv32 (123 us of the whole circuit) | 3 corners and 10 mismatch samples | 9 to 11 min | 5 min |
+| power (34 us of the whole circuit) | 1 (tt) | 2.5 min | 3 min |
+| settle, ota_pm, cmfb_pm, bias_start | 3 corners each | 0 to 3 s | 1 min |
+| logic (Icarus) | 1 | under 1 s | 5 min |
+| planted faults (bias_start at 3 corners, logic) | 2 | under 2 s | |
+
+The whole-circuit benches run over their budgets. About half the transistors
+are in the kit standard cells of the clock generator, and each clock edge
+costs the solver some 20 time points.
