@@ -125,3 +125,12 @@ and computed the power in the control block, where those results are not
 vectors. The control block failed, batch mode then ran the transient a second
 time, and in that run the logic's co-simulation came up with no ports. The
 averages are now taken in the control block.
+
+DOUT bits read as unknown
+-------------------------
+The first whole-circuit runs returned codes of half the expected size, with
+odd half codes, at every corner. The loop itself was right: over 32 cycles at
+u = -0.675 the bits averaged -0.6875. Inside ``neptic`` the logic's digital
+output nets were named d15 to d0 and the analog ports D15 to D0, which SPICE
+takes as the same names, so every DOUT bridge output sat at its unknown level,
+half the supply. The digital nets are now q15 to q0.

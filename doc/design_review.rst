@@ -118,9 +118,10 @@ was checked against the first cut by the shortest run that shows it.
      - blocks every conversion row
      - The capturing capacitor is cleared in the phase before it captures and
        then tracks the gate through the unity-gain buffer ``ncbuf`` (gain
-       0.9996 at tt). The gate is cleared only by the conversion reset, so
-       its own capacitance keeps a charge that matches the stored error.
-     - ``adder_g`` (g of each capacitor), ``ncbuf`` (g_buf)
+       0.9994 to 0.9996 over the corners). The gate is cleared only by the
+       conversion reset, so its own capacitance keeps a charge that matches
+       the stored error. g reads 0.995 to 1.009 at tt, ss_cold and ff_hot.
+     - ``adder_g`` (g of each capacitor), ``ncbuf`` (g_buf), ``conv128_mid``
    * - R2-2
      - The noise-coupling path integrates common-mode error, 7 mV a cycle for
        a 10 mV OTA output offset, which reaches a rail within 128 cycles.
