@@ -120,7 +120,8 @@ was checked against the first cut by the shortest run that shows it.
        then tracks the gate through the unity-gain buffer ``ncbuf`` (gain
        0.9994 to 0.9996 over the corners). The gate is cleared only by the
        conversion reset, so its own capacitance keeps a charge that matches
-       the stored error. g reads 0.995 to 1.009 at tt, ss_cold and ff_hot.
+       the stored error. g reads 0.995 to 1.009 at tt, ss_cold and ff_hot
+       (schematic, ``make blocks`` of 2026-12-21).
      - ``adder_g`` (g of each capacitor), ``ncbuf`` (g_buf), ``conv128_mid``
    * - R2-2
      - The noise-coupling path integrates common-mode error, 7 mV a cycle for
@@ -141,7 +142,7 @@ was checked against the first cut by the shortest run that shows it.
      - The capture stores the gate voltage alone. The adder has a branch Cv,
        equal to the input branch, that subtracts v[n-1] at the adder's own
        attenuation.
-     - ``adder_g`` (weight_v = 1.000, weight_x = 2.515 at tt)
+     - ``adder_g`` (schematic at tt: weight_v = 1.000, weight_x = 2.515)
    * - R2-4
      - Capacitor select and reset change on the clock edge that ends P2,
        racing the switches.

@@ -152,8 +152,9 @@ result.
 ## CPU time of the benches
 
 Measured in the sign-off run of 2026-12-21 on an 8-core machine, with up to
-eight simulations at once (one thread each). A run alone is about 40 %
-faster. The whole sign-off took 32 minutes of wall time and about 165
+eight simulations at once (one thread each). A run alone takes a quarter to
+a third less (the power bench took 113 s alone against 148 s in the sign-off
+run). The whole sign-off took 32 minutes of wall time and about 165
 core-minutes.
 
 | bench | runs | CPU time a run | budget a run |
