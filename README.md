@@ -65,13 +65,17 @@ A fresh machine needs the tools listed below. From the repository's root:
 | command | what it does |
 |---|---|
 | `make convert` | builds the netlists and the logic, runs three 128-cycle conversions (-90 %, +90 %, 0 of full scale) on the whole transistor circuit at the typical corner and prints their DOUT codes and the midscale error |
-| `.ci/run` | installs what is missing, builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` (this is `make test` behind a tool check) |
+| `.ci/run` | checks that the tools below are present (installing make, NumPy and pytest where missing), then runs `make test`: builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 The project needs: xschem, ngspice 45 built with d_cosim and Icarus support
 (`ivlng`), Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3 with
 NumPy and pytest, GNU make, and `signoff`, the sign-off command. The last line
 of `signoff run` is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
+
+## Status
+
+The whole circuit converts on transistors at every corner. The rows still open are listed, with their reasons, in `signoff/pending`: the 32-cycle mismatch row (one sample of ten misses), the behavioural model and its rows, the logic's OpenROAD flow and the logic share of power, the drawn integrator core, the datasheet, and the faults that wait for those parts.
 
 ## Design
 
