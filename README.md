@@ -75,7 +75,7 @@ means that everything that failed is listed in `signoff/pending`.
 
 ## Status
 
-The whole circuit converts on transistors at every corner. The rows still open are listed, with their reasons, in `signoff/pending`: the 32-cycle mismatch row (one sample of ten misses), the behavioural model and its rows, the logic's OpenROAD flow and the logic share of power, the drawn integrator core, the datasheet, and the faults that wait for those parts.
+The whole circuit converts on transistors: 128-cycle conversions at the typical corner and 32-cycle conversions at tt, ss_cold and ff_hot meet their rows. The rows still open are listed, with their reasons, in `signoff/pending`: the 32-cycle mismatch row (one sample of ten misses), the behavioural model and its rows, the logic's OpenROAD flow and the logic share of power, the drawn integrator core, the datasheet, and the faults that wait for those parts.
 
 ## Design
 
