@@ -158,7 +158,7 @@ C {lab_pin.sym} 1240 800 0 0 {name=l69 lab=P2DB}
 C {sky130_stdcells/inv_2.sym} 1200 1000 0 0 {name=x25 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1160 1000 0 0 {name=l70 lab=P2DB}
 C {lab_pin.sym} 1240 1000 0 0 {name=l71 lab=P2D}
-T {drives dp, dn, the gap rc and two flip-flop clocks} 1140 1050 0 0 0.2 0.2 {}
+T {drives dp, dn, the gap rc and the retiming window} 1140 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=R5 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1170 0 0 {name=l72 lab=P2D}
 C {lab_pin.sym} 1200 1230 0 0 {name=l73 lab=G2R}

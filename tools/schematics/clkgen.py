@@ -52,7 +52,7 @@ s.res("R4", 0.35, 35, "P2B", "D2R", "VSS", "p2d lag, as R2")
 s.mim("C4", 7, 7, "D2R", "VSS", "p2d lag, as C2")
 s.cell("nand2_1", "x23", "p2d falls when the delayed p2b rises", A="P2B", B="D2R", Y="P2DX")
 s.cell("inv_1", "x24", "", A="P2DX", Y="P2DB")
-s.cell("inv_2", "x25", "drives dp, dn, the gap rc and two flip-flop clocks", A="P2DB", Y="P2D")
+s.cell("inv_2", "x25", "drives dp, dn, the gap rc and the retiming window", A="P2DB", Y="P2D")
 
 # gap from p2d falling to p1 rising
 s.res("R5", 0.35, 55, "P2D", "G2R", "VSS", "gap, as R3")
