@@ -1,7 +1,7 @@
 neptic: three 128-cycle conversions at -90 %, +90 % and 0 of full scale
 .param fs=0.6 cm=0.4 e=2n tc=1u fast=0
-* the CMFB settles within about 10 cycles of power-up, before the first start
-.param t1=10.2u t2=144.2u t3=278.2u tend=411u
+* the CMFB needs about 16 cycles from power-up, or more with mismatch, so the first start waits for it
+.param t1=20.2u t2=154.2u t3=288.2u tend=421u
 
 .include $ROOT/spice/integrator.sp
 .include $ROOT/spice/modulator.sp

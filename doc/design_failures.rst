@@ -134,3 +134,13 @@ u = -0.675 the bits averaged -0.6875. Inside ``neptic`` the logic's digital
 output nets were named d15 to d0 and the analog ports D15 to D0, which SPICE
 takes as the same names, so every DOUT bridge output sat at its unknown level,
 half the supply. The digital nets are now q15 to q0.
+
+First conversion before the CMFB had settled
+--------------------------------------------
+With the first start at 10 us after power-up, mismatch sample 2 of the
+32-cycle run missed its row by 1.91 LSB8. In its first conversion the OTA's
+output common mode was still at 0.55 V, since the switched-capacitor CMFB had
+not yet settled, and through the integrator branch it pulled the comparator
+inputs down to 0.57 V. The later conversions of the same run were normal. The
+conversion benches now start 20 us after power-up, and all ten samples stay
+within 1.29 LSB8.
