@@ -144,3 +144,17 @@ not yet settled, and through the integrator branch it pulled the comparator
 inputs down to 0.57 V. The later conversions of the same run were normal. The
 conversion benches now start 20 us after power-up, and all ten samples stay
 within 1.29 LSB8.
+
+Conversion error follows the bit pattern
+----------------------------------------
+Moving the first conversion from 10 us to 20 us after power-up changed
+conv128_mid at tt from 0.37 to 2.28 LSB12 and conv32_mid at ff_hot from 0.002
+to 1.94 LSB8. Both misses are about 3 A2 units a conversion, more than the
+loop's own residue (at most about one unit in the three-point error from the
+model with random offset and gain). The suspected cause is the comparator
+decision in the analog reset cycle: the gates are cleared to VCMO, so the
+StrongARM sees exactly balanced inputs and can stay metastable, and the held
+bit v[-1] that the adder's DAC branch uses in the first cycle can then differ
+from the one the logic presets into A2. The intended fix is to suppress the
+strobe in the reset cycle, so that the latch keeps its last clean decision.
+It is not built or verified yet, and both rows stay pending.

@@ -22,15 +22,23 @@ code.
 ## Results
 
 All figures below come from the schematic (no layout is drawn yet) and from
-the sign-off run of 2026-12-21 (`signoff run signoff/neptic.toml` from a clean
-clone, as `.ci/run` does), except the block figures, which come from
-`make blocks` on the same day. The loop figures come from the numpy model.
+the last sign-off run of 2026-12-21 (`signoff run signoff/neptic.toml` from a
+clean clone, as `.ci/run` does, with the first conversion 20 us after
+power-up), except the block figures, which come from `make blocks` on the same
+day. The loop figures come from the numpy model.
+
+An earlier run of the same circuit with the first conversion 10 us after
+power-up, before the CMFB had settled, gave conv128_mid 0.37 LSB12 and
+conv32_mid 0.002, 0.32 and 0.002 LSB8, but 1.91 LSB8 on one mismatch sample.
+The conversion error therefore moves with the bit pattern by more than the
+loop's own residue allows, and the two conversion rows stay open until that
+cause is found (see the design failure notes).
 
 | row | limit | value | corner | from | status |
 |---|---|---|---|---|---|
-| conv128_mid | <= 2 LSB12 | 0.37 (codes -29535, +29513, -5) | tt | schematic, whole circuit with its logic | met |
-| conv32_mid | <= 1.5 LSB8 | 0.002, 0.324, 0.002 | tt, ss_cold, ff_hot | schematic, whole circuit with its logic | met |
-| conv32_mid_mc | <= 1.5 LSB8 | 0.00 to 1.91 (sample 2: 1.91) | tt, 10 mismatch samples | schematic | missed, pending |
+| conv128_mid | <= 2 LSB12 | 2.28 (codes -29598, +29535, +5) | tt | schematic, whole circuit with its logic | missed, pending |
+| conv32_mid | <= 1.5 LSB8 | 0.97, 0.00, 1.94 | tt, ss_cold, ff_hot | schematic, whole circuit with its logic | missed at ff_hot, pending |
+| conv32_mid_mc | <= 1.5 LSB8 | 0.00 to 1.29 | tt, 10 mismatch samples | schematic | met |
 | settle | <= 0.025 % | 0.00020, 0.00021, 0.00025 | tt, ss_cold, ff_hot | schematic (the row asks for the extracted core) | met on the schematic |
 | ota_pm | >= 60 deg | 89.7, 91.9, 89.3 | tt, ss_cold, ff_hot | schematic | met on the schematic |
 | cmfb_pm | >= 45 deg | 86.1, 86.1, 86.5 | tt, ss_cold, ff_hot | schematic | met on the schematic |
@@ -75,7 +83,7 @@ means that everything that failed is listed in `signoff/pending`.
 
 ## Status
 
-The whole circuit converts on transistors: 128-cycle conversions at the typical corner and 32-cycle conversions at tt, ss_cold and ff_hot meet their rows. The rows still open are listed, with their reasons, in `signoff/pending`: the 32-cycle mismatch row (one sample of ten misses), the behavioural model and its rows, the logic's OpenROAD flow and the logic share of power, the drawn integrator core, the datasheet, and the faults that wait for those parts.
+The whole circuit converts on transistors at every corner, with codes within a few LSB of the ideal line, but the midscale error at 128 cycles (2.28 LSB12 at tt) and at 32 cycles at ff_hot (1.94 LSB8) misses its row. The rows still open are listed, with their reasons, in `signoff/pending`: the two conversion rows, the behavioural model and its rows, the logic's OpenROAD flow and the logic share of power, the drawn integrator core, the datasheet, and the faults that wait for those parts.
 
 ## Design
 
