@@ -155,6 +155,7 @@ model with random offset and gain). The suspected cause is the comparator
 decision in the analog reset cycle: the gates are cleared to VCMO, so the
 StrongARM sees exactly balanced inputs and can stay metastable, and the held
 bit v[-1] that the adder's DAC branch uses in the first cycle can then differ
-from the one the logic presets into A2. The intended fix is to suppress the
-strobe in the reset cycle, so that the latch keeps its last clean decision.
-It is not built or verified yet, and both rows stay pending.
+from the one the logic presets into A2. A first try at a fix suppressed the
+strobe in the reset cycle (PC gated by RSTB), so that the latch would keep its
+last clean decision. Run once on conv128 at tt in a separate copy, it made
+every code read -32768, so it was not kept, and both rows stay pending.
