@@ -563,4 +563,3 @@ C {lab_pin.sym} 760 2400 0 0 {name=l369 lab=CBB}
 C {lab_pin.sym} 800 2430 0 0 {name=l370 lab=KBN}
 C {lab_pin.sym} 800 2400 0 0 {name=l371 lab=VDD}
 T {pair of JBN} 810 2440 0 0 0.2 0.2 {}
-T {written by tools/schematics/adder.py; edit the script, not this file} -600 -2100 0 0 0.3 0.3 {}

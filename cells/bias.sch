@@ -145,4 +145,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CO model=cap_mim_m3_1 W=30 L=
 C {lab_pin.sym} 0 1170 0 0 {name=l84 lab=VCMO}
 C {lab_pin.sym} 0 1230 0 0 {name=l85 lab=VSS}
 T {decoupling, 6 x 1.8 pF} 50 1245 0 0 0.2 0.2 {}
-T {written by tools/schematics/bias.py; edit the script, not this file} -300 -440 0 0 0.3 0.3 {}

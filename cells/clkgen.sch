@@ -309,4 +309,3 @@ C {capa.sym} 3200 600 0 0 {name=C9 m=1 value=5f footprint=1206 device="wire load
 C {lab_pin.sym} 3200 570 0 0 {name=l170 lab=SD}
 C {lab_pin.sym} 3200 630 0 0 {name=l171 lab=VSS}
 T {wire-load estimate} 3140 650 0 0 0.2 0.2 {}
-T {written by tools/schematics/clkgen.py; edit the script, not this file} -400 -1000 0 0 0.3 0.3 {}

@@ -123,4 +123,3 @@ C {capa.sym} 800 1000 0 0 {name=C3 m=1 value=3f footprint=1206 device="wire load
 C {lab_pin.sym} 800 970 0 0 {name=l67 lab=TAIL}
 C {lab_pin.sym} 800 1030 0 0 {name=l68 lab=VSS}
 T {wire-load estimate} 740 1050 0 0 0.2 0.2 {}
-T {written by tools/schematics/comp.py; edit the script, not this file} -400 -1000 0 0 0.3 0.3 {}

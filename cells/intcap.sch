@@ -193,4 +193,3 @@ C {capa.sym} 360 1500 0 0 {name=CWOUTN m=1 value=10f}
 C {lab_pin.sym} 360 1470 0 0 {name=l103 lab=OUTN}
 C {lab_pin.sym} 360 1530 0 0 {name=l104 lab=VSS}
 T {wire-load estimate} 320 1560 0 0 0.2 0.2 {}
-T {written by tools/schematics/intcap.py; edit the script, not this file} -400 -200 0 0 0.3 0.3 {}

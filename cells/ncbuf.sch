@@ -151,4 +151,3 @@ C {capa.sym} 420 1200 0 0 {name=CWON m=1 value=20f}
 C {lab_pin.sym} 420 1170 0 0 {name=l87 lab=OUTN}
 C {lab_pin.sym} 420 1230 0 0 {name=l88 lab=VSS}
 T {wire-load estimate, output to the capture switch} 470 1245 0 0 0.2 0.2 {}
-T {written by tools/schematics/ncbuf.py; edit the script, not this file} -300 -480 0 0 0.3 0.3 {}

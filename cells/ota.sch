@@ -256,4 +256,3 @@ C {capa.sym} 0 2020 0 0 {name=CWCM m=1 value=5f}
 C {lab_pin.sym} 0 1990 0 0 {name=l153 lab=CMFB}
 C {lab_pin.sym} 0 2050 0 0 {name=l154 lab=VSS}
 T {wire-load estimate} -40 2080 0 0 0.2 0.2 {}
-T {written by tools/schematics/ota.py; edit the script, not this file} -400 -200 0 0 0.3 0.3 {}

@@ -22,4 +22,3 @@ C {lab_pin.sym} 400 0 0 1 {name=l6 lab=CB}
 C {lab_pin.sym} 440 30 0 0 {name=l7 lab=B}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VDD}
 T {low-Vt at its least L, twice the NMOS width for the upper range} 470 45 0 0 0.2 0.2 {}
-T {written by tools/schematics/tg.py; edit the script, not this file} -300 -440 0 0 0.3 0.3 {}

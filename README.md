@@ -152,7 +152,6 @@ result.
 | path | content |
 |---|---|
 | `cells/*.sch` | leaf cells in xschem: tg, intcap, ota, adder, ncbuf, comp, clkgen, bias |
-| `tools/schematics/` | the scripts that write the leaf schematics |
 | `spice/` | hand-written levels above: integrator, modulator, neptic |
 | `rtl/neptic_ctrl.sv` | conversion control and decimation |
 | `benches/` | ngspice testbenches, the conversion error measurement, and the logic's self-checking bench and reset test in Icarus (`benches/logic/`) |
