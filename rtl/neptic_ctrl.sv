@@ -77,10 +77,10 @@ module neptic_ctrl (
                     // the clock generator retimes the reset by one cycle
                     RESET: state <= SETTLE;
 
-                    // the bit held through the analog reset presets A2
+                    // no bit is held into a conversion, so both accumulators start at zero
                     SETTLE: begin
                         a1    <= '0;
-                        a2    <= v ? 15'sd1 : -15'sd1;
+                        a2    <= '0;
                         count <= '0;
                         state <= RUN;
                     end

@@ -13,7 +13,7 @@ module loop_model (
     logic rst_mid, rst_analog;
 
     initial begin
-        x = 0.0; z = 0.0; v_prev = 1.0; v = 1'b1;
+        x = 0.0; z = 0.0; v_prev = 0.0; v = 1'b1;
         rst_mid = 1'b0; rst_analog = 1'b0;
     end
 
@@ -29,9 +29,10 @@ module loop_model (
 
     always @(negedge clk) begin
         if (rst_analog) begin
-            // the comparator sees a cleared adder and decides on its offset
+            // the comparator sees a cleared adder and decides on its offset; the
+            // clock generator keeps that bit out of the adder in the next cycle
             v <= 1'b0;
-            v_prev = -1.0;
+            v_prev = 0.0;
         end else begin
             z = x + u - v_prev + g * z;
             v <= (z >= 0.0);

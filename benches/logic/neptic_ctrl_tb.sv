@@ -22,10 +22,11 @@ module neptic_ctrl_tb;
         end
     endtask
 
-    // reference result from the bits seen after the analog reset
+    // reference result from the bits seen after the analog reset; the bit taken
+    // in the reset cycle itself carries no weight
     function automatic int expected(int first, int cycles);
         real a2, scaled;
-        a2 = bits[first];
+        a2 = 0.0;
         for (int k = 0; k < cycles; k++)
             a2 += (cycles - k) * bits[first + 1 + k];
         scaled = a2 * 32768.0 / (0.75 * cycles * (cycles + 1) / 2.0);
