@@ -117,22 +117,22 @@ C {capa.sym} 0 900 0 0 {name=CW3 m=1 value=20f}
 C {lab_pin.sym} 0 870 0 0 {name=l68 lab=IBB}
 C {lab_pin.sym} 0 930 0 0 {name=l69 lab=VSS}
 T {wire-load estimate, route to ncbuf} 50 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 900 0 0 {name=RL1 W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 900 0 0 {name=RL1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 870 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 420 930 0 0 {name=l71 lab=LA}
 C {lab_pin.sym} 400 900 0 1 {name=l72 lab=VSS}
-T {ladder unit about 600 kOhm: 0.75 uA at 1.8 V} 470 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 900 0 0 {name=RL2 W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+T {ladder unit about 300 kOhm: 1.5 uA at 1.8 V, slow time constant about 5 us after the precharge} 470 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 900 0 0 {name=RL2 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 870 0 0 {name=l73 lab=LA}
 C {lab_pin.sym} 840 930 0 0 {name=l74 lab=VCMO}
 C {lab_pin.sym} 820 900 0 1 {name=l75 lab=VSS}
 T {ladder unit} 890 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 900 0 0 {name=RL3 W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 900 0 0 {name=RL3 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 870 0 0 {name=l76 lab=VCMO}
 C {lab_pin.sym} 1260 930 0 0 {name=l77 lab=VCMI}
 C {lab_pin.sym} 1240 900 0 1 {name=l78 lab=VSS}
 T {ladder unit} 1310 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 900 0 0 {name=RL4 W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 900 0 0 {name=RL4 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 870 0 0 {name=l79 lab=VCMI}
 C {lab_pin.sym} 1680 930 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 1660 900 0 1 {name=l81 lab=VSS}
@@ -145,3 +145,74 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CO model=cap_mim_m3_1 W=30 L=
 C {lab_pin.sym} 0 1170 0 0 {name=l84 lab=VCMO}
 C {lab_pin.sym} 0 1230 0 0 {name=l85 lab=VSS}
 T {decoupling, 6 x 1.8 pF} 50 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 1200 0 0 {name=RT W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1170 0 0 {name=l86 lab=VDD}
+C {lab_pin.sym} 420 1230 0 0 {name=l87 lab=TD}
+C {lab_pin.sym} 400 1200 0 1 {name=l88 lab=VSS}
+T {precharge timer, about 2.4 MOhm: with CT, PRE falls 5 to 10 us after the ramp ends} 470 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1200 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {lab_pin.sym} 840 1170 0 0 {name=l89 lab=TD}
+C {lab_pin.sym} 840 1230 0 0 {name=l90 lab=VSS}
+T {timer, 6 x 1.8 pF, no static current} 890 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1200 0 0 {name=MPR1 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1170 0 0 {name=l91 lab=VDD}
+C {lab_pin.sym} 1240 1200 0 1 {name=l92 lab=TD}
+C {lab_pin.sym} 1280 1230 0 0 {name=l93 lab=PRE}
+C {lab_pin.sym} 1280 1200 0 0 {name=l94 lab=VDD}
+T {long L keeps the crossing current of the slow TD edge small} 1310 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1200 0 0 {name=MNR1 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1170 0 0 {name=l95 lab=PRE}
+C {lab_pin.sym} 1660 1200 0 1 {name=l96 lab=TD}
+C {lab_pin.sym} 1700 1230 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 1700 1200 0 0 {name=l98 lab=VSS}
+T {PRE high while the nodes are precharged} 1730 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MPR2 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 0 {name=l99 lab=VDD}
+C {lab_pin.sym} 2080 1200 0 1 {name=l100 lab=PRE}
+C {lab_pin.sym} 2120 1230 0 0 {name=l101 lab=PREB}
+C {lab_pin.sym} 2120 1200 0 0 {name=l102 lab=VDD}
+T {weak pull-up: PREB stays low until both taps are off} 2150 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNR2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l103 lab=PREB}
+C {lab_pin.sym} -20 1500 0 1 {name=l104 lab=PRE}
+C {lab_pin.sym} 20 1530 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 20 1500 0 0 {name=l106 lab=VSS}
+T {strong pull-down, low threshold} 50 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1500 0 0 {name=MPF L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1470 0 0 {name=l107 lab=VDD}
+C {lab_pin.sym} 400 1500 0 1 {name=l108 lab=PREB}
+C {lab_pin.sym} 440 1530 0 0 {name=l109 lab=FH}
+C {lab_pin.sym} 440 1500 0 0 {name=l110 lab=VDD}
+T {wide: its drop lowers the precharge level by about 0.1 %, L=0.5 keeps its leakage at ff_hot under 0.1 uA} 470 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1500 0 0 {name=RF1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1470 0 0 {name=l111 lab=FH}
+C {lab_pin.sym} 840 1530 0 0 {name=l112 lab=FA}
+C {lab_pin.sym} 820 1500 0 1 {name=l113 lab=VSS}
+T {fast ladder unit about 50 kOhm: under 1 us with the decoupling, 9 uA only while PRE is high} 890 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1500 0 0 {name=RF2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 1470 0 0 {name=l114 lab=FA}
+C {lab_pin.sym} 1260 1530 0 0 {name=l115 lab=FO}
+C {lab_pin.sym} 1240 1500 0 1 {name=l116 lab=VSS}
+T {fast ladder unit} 1310 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1500 0 0 {name=RF3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 1470 0 0 {name=l117 lab=FO}
+C {lab_pin.sym} 1680 1530 0 0 {name=l118 lab=FI}
+C {lab_pin.sym} 1660 1500 0 1 {name=l119 lab=VSS}
+T {fast ladder unit} 1730 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1500 0 0 {name=RF4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 1470 0 0 {name=l120 lab=FI}
+C {lab_pin.sym} 2100 1530 0 0 {name=l121 lab=VSS}
+C {lab_pin.sym} 2080 1500 0 1 {name=l122 lab=VSS}
+T {fast ladder unit} 2150 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MSO L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l123 lab=VCMO}
+C {lab_pin.sym} -20 1800 0 1 {name=l124 lab=PRE}
+C {lab_pin.sym} 20 1830 0 0 {name=l125 lab=FO}
+C {lab_pin.sym} 20 1800 0 0 {name=l126 lab=VSS}
+T {low-Vt to conduct at VCMO at ss_cold, L=0.5 for low leakage when off} 50 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=MSI L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1770 0 0 {name=l127 lab=VCMI}
+C {lab_pin.sym} 400 1800 0 1 {name=l128 lab=PRE}
+C {lab_pin.sym} 440 1830 0 0 {name=l129 lab=FI}
+C {lab_pin.sym} 440 1800 0 0 {name=l130 lab=VSS}
+T {precharge tap to VCMI} 470 1845 0 0 0.2 0.2 {}
