@@ -86,6 +86,38 @@ echo "p2d_lag_ns = $&p2d_lag_ns"
 meas tran pcd trig v(pa) val=$&vh fall=1 td=3.95u targ v(pc) val=$&vh rise=1 td=3.95u
 let pc_after_pa_ns = 1e9 * pcd
 echo "pc_after_pa_ns = $&pc_after_pa_ns"
+meas tran sw1 trig v(pc) val=$&vh rise=1 td=3.95u targ v(pc) val=$&vh fall=1 td=3.95u
+meas tran sw2 trig v(pc) val=$&vh rise=1 td=4.95u targ v(pc) val=$&vh fall=1 td=4.95u
+let strobe_ns = 1e9 * min(sw1, sw2)
+echo "strobe_ns = $&strobe_ns"
+
+* the strobe ends before the series capacitor lets the gate go, and pa rises after p2 falls
+let pc_margin = 1
+let pa_margin = 1
+let series = v(sa) + v(sb)
+foreach k 3.95e-6 4.95e-6
+  meas tran tpc when v(pc)=$&vh fall=1 td=$k
+  meas tran ts when series=$&vh fall=1 td=$k
+  let pc_margin = min(pc_margin, ts - tpc)
+  unlet tpc ts
+end
+foreach k 3.45e-6 4.45e-6 5.45e-6
+  meas tran tp2 when v(p2)=$&vh fall=1 td=$k
+  meas tran tpa when v(pa)=$&vh rise=1 td=$k
+  let pa_margin = min(pa_margin, tpa - tp2)
+  unlet tp2 tpa
+end
+let pc_before_s_ns = 1e9 * pc_margin
+let p2_before_pa_ns = 1e9 * pa_margin
+echo "pc_before_s_ns = $&pc_before_s_ns"
+echo "p2_before_pa_ns = $&p2_before_pa_ns"
+
+* no bit enters the adder in the first cycle after the reset (3.5 to 4.5 us); the next cycle switches cv0
+meas tran cv1_first max v(cv1) from=3.5u to=4.49u
+meas tran cv0_first max v(cv0) from=3.5u to=4.49u
+meas tran cv0_next max v(cv0) from=4.5u to=4.99u
+let first_cycle_ok = (cv1_first lt $&vh) * (cv0_first lt $&vh) * (cv0_next gt $&vh)
+echo "first_cycle_ok = $&first_cycle_ok"
 
 * slowest 10-90 % edge
 let edge = 0
@@ -162,8 +194,9 @@ foreach k 2750 3250 3750 4250 4750 5250
   let b_zbb = v(zbb)[$k] gt $half
   let b_p1b = v(p1b)[$k] gt $half
   let b_lo = 1 - b_hi
+  let b_on = 1 - ($k gt 3500) * ($k lt 4500)
   let want = (b_pa eq b_hi) * (b_pc eq 0) * (b_p1 eq b_hi) * (b_p1d eq b_hi) * (b_p2 eq b_lo)
-  let want = want * (b_dp eq b_lo * b_bit) * (b_dn eq b_lo * (1 - b_bit)) * (b_cv1 eq b_hi * b_bit) * (b_cv0 eq b_hi * (1 - b_bit))
+  let want = want * (b_dp eq b_lo * b_bit) * (b_dn eq b_lo * (1 - b_bit)) * (b_cv1 eq b_hi * b_bit * b_on) * (b_cv0 eq b_hi * (1 - b_bit) * b_on)
   let want = want * (b_sa eq b_hi * b_sel * (1 - b_rst)) * (b_sb eq b_hi * (1 - b_sel) * (1 - b_rst))
   let want = want * (b_ca eq b_hi * (1 - b_sel) * (1 - b_rst)) * (b_cb eq b_hi * b_sel * (1 - b_rst))
   let want = want * (b_za eq max(b_lo * b_sel, b_rst)) * (b_zb eq max(b_lo * (1 - b_sel), b_rst))
@@ -172,8 +205,8 @@ foreach k 2750 3250 3750 4250 4750 5250
   let logic_ok = logic_ok * want
 end
 echo "logic_ok = $&logic_ok"
-* the strobe is high from the falling clk edge until p1 falls
-let pc_ok = (v(pc)[3020] gt $half) * (v(pc)[4020] gt $half) * (v(pc)[3080] lt $half) * (v(pc)[4080] lt $half)
+* the strobe is high just after the falling clk edge and over well before p1 falls
+let pc_ok = (v(pc)[3006] gt $half) * (v(pc)[4006] gt $half) * (v(pc)[3030] lt $half) * (v(pc)[4030] lt $half)
 echo "pc_ok = $&pc_ok"
 .endc
 .end

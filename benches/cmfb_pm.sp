@@ -1,19 +1,17 @@
 ota common-mode loop gain in the integrating phase
 .option reltol=1e-5 vntol=1e-8 method=gear
 
-* supplies and references
+* supplies, bias and references
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}
 vrefs vrefs 0 {vref}
 rref vrefs vref 10
 cref vref 0 100n
-vcmis vcmis 0 {0.25*vdd}
-rcmi vcmis vcmi 1k
-ccmi vcmi 0 10p
-vcmos vcmos 0 {0.5*vdd}
-rcmo vcmos vcmo 1k
-ccmo vcmo 0 10p
-ib ib 0 5u
+xbias vdd 0 ibo ibb vcmi vcmo bias
+
+* ncbuf's bias diode on ibb
+xloadb ibb ibb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * zero input, u = 0
 vinps inps 0 0.4
@@ -23,7 +21,7 @@ vinns inns 0 0.4
 rinn inns inn 1k
 cinn inn 0 2p
 
-* phases: a reset sample from t = 0, then p2 with dn from 516 ns; the dc values hold p2 for the ac
+* phases: a reset cycle from t = 0, then p2 with dn from 516 ns; the dc values hold p2 for the ac
 vp1 p1s 0 dc 0 pwl(0 {vdd} 498n {vdd} 500n 0)
 vp1b p1bs 0 dc {vdd} pwl(0 0 498n 0 500n {vdd})
 vp1d p1ds 0 dc 0 pwl(0 {vdd} 501n {vdd} 503n 0)
@@ -50,7 +48,7 @@ rrst rsts rst 100
 rrstb rstbs rstb 100
 
 * ota side of the break: adder load, output wiring and a replica of the ci and cs network
-xota vdda 0 sump sumn ap an vcmo ib p1 p1b p2 p2b ota
+xota vdda 0 sump sumn ap an vcmo ibo p1 p1b p2 p2b rst rstb ota
 cloadp ap 0 0.15p
 cloadn an 0 0.15p
 crepp ap repp 1p
@@ -76,14 +74,12 @@ icmn 0 an dc 0 ac 0
 * network side
 xcap vdd 0 inp inn vref vcmi vcmo sump sumn bp bn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
 
-* capacitor-only nodes: the cmfb node starts at its reference, and for the operating point each
-* node is held by the transient's charge on its capacitor (ci, or the cmfb sense capacitors)
-* through a fixture that is a short at dc and open in ac
+* the transient starts in the reset cycle, which ties the cmfb node to its reference; for the
+* operating point each capacitor-only node is held by the transient's charge on its capacitor (ci,
+* or the cmfb sense capacitors) through a fixture that is a short at dc and open in ac
 .model swfix sw(vt=0.5 vh=0.1 ron=1 roff=1e18)
-vstart start 0 dc 0 pwl(0 1 20n 1 21n 0)
 vhold hold 0 dc 1 pwl(0 0 1u 0)
 vboth both 0 dc 1 pwl(0 1 20n 1 21n 0)
-sstart xota.cmfb xota.bn start 0 swfix
 vfsn bp fsn dc {0.25*vdd}
 lfsn fsn fsn1 1e-9
 sfsn fsn1 sumn hold 0 swfix

@@ -1,7 +1,7 @@
 neptic: three 128-cycle conversions at -90 %, +90 % and 0 of full scale
 .param fs=0.6 cm=0.4 e=2n tc=1u fast=0
-* the CMFB needs about 16 cycles from power-up, or more with mismatch, so the first start waits for it
-.param t1=20.2u t2=154.2u t3=288.2u tend=421u
+* the first start comes 20 us after the supply ramp, as the datasheet allows
+.param tramp=10u t1=30.2u t2=164.2u t3=298.2u tend=431u
 
 .include $ROOT/spice/integrator.sp
 .include $ROOT/spice/modulator.sp

@@ -2,7 +2,8 @@
 xdut vdd 0 vrefp inp inn clkp rstnp startp fastp
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy busy ovr neptic
 
-vdd vdd 0 {vdd}
+* supply ramps from 0 V, as at power-up; the operating point is then the unpowered circuit
+vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vref vrefs 0 {vref}
 rref vrefs vrefp 10
 cref vrefp 0 100n
@@ -20,7 +21,7 @@ cinn inn 0 2p
 * clock and logic inputs
 vclk clks 0 pulse(0 {vdd} 0 e e {tc/2-e} tc)
 rclk clks clkp 100
-vrst rsts 0 pwl(0 0 2u 0 {2u+e} {vdd})
+vrst rsts 0 pwl(0 0 {tramp+2u} 0 {tramp+2u+e} {vdd})
 rrst rsts rstnp 100
 vstart starts 0 pwl(0 0 {t1} 0 {t1+e} {vdd} {t1+1u} {vdd} {t1+1u+e} 0
 + {t2} 0 {t2+e} {vdd} {t2+1u} {vdd} {t2+1u+e} 0 {t3} 0 {t3+e} {vdd} {t3+1u} {vdd} {t3+1u+e} 0)
@@ -31,10 +32,13 @@ rfast fasts fastp 100
 .tran 2n {tend} 0 5n
 
 .control
-* a longer step lets the latched comparator flip over in the solver
-option method=gear klu
+* a longer step, or the default reltol, lets the latched comparator flip over in the solver
+option method=gear klu reltol=1e-4
 save v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(drdy) v(ovr)
+save v(xdut.xmod.pc) v(xdut.xmod.xcmp.oa) v(xdut.xmod.xcmp.ob) v(xdut.xmod.v) v(xdut.xmod.gp) v(xdut.xmod.gn)
+save v(xdut.xmod.outp) v(xdut.xmod.outn) v(inp) v(inn) v(xdut.xmod.rst) v(xdut.xmod.vcmo) v(vdd)
 run
+
 let code = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7)
 + + 256*v(d8) + 512*v(d9) + 1024*v(d10) + 2048*v(d11) + 4096*v(d12) + 8192*v(d13) + 16384*v(d14)
 + - 32768*v(d15)) / @vdd[dc]
@@ -48,4 +52,23 @@ let at3 = ready3 + 0.5u
 meas tran dout_neg find code at=$&at1
 meas tran dout_pos find code at=$&at2
 meas tran dout_mid find code at=$&at3
+
+* node record for the strobe figures
+let pc = v(xdut.xmod.pc)
+let oa = v(xdut.xmod.xcmp.oa)
+let ob = v(xdut.xmod.xcmp.ob)
+let gp = v(xdut.xmod.gp)
+let gn = v(xdut.xmod.gn)
+let outp = v(xdut.xmod.outp)
+let outn = v(xdut.xmod.outn)
+let inp = v(inp)
+let inn = v(inn)
+let rst = v(xdut.xmod.rst)
+let vcmo = v(xdut.xmod.vcmo)
+let vdd = v(vdd)
+let v = v(xdut.xmod.v)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata strobes.dat pc oa ob v gp gn outp outn inp inn rst vcmo vdd
 .endc

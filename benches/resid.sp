@@ -1,18 +1,16 @@
 integrator state left by the conversion reset
 .option reltol=1e-5 vntol=1e-8 method=gear
 
-* supplies and references
+* supplies, bias and references
 vdd vdd 0 {vdd}
 vrefs vrefs 0 {vref}
 rref vrefs vref 10
 cref vref 0 100n
-vcmis vcmis 0 {0.25*vdd}
-rcmi vcmis vcmi 1k
-ccmi vcmi 0 10p
-vcmos vcmos 0 {0.5*vdd}
-rcmo vcmos vcmo 1k
-ccmo vcmo 0 10p
-ib ib 0 5u
+xbias vdd 0 ibo ibb vcmi vcmo bias
+
+* ncbuf's bias diode on ibb
+xloadb ibb ibb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * u = 0.5625 with dn: two packets of 0.5 V store x = +1.0 V, then the inputs go to vcmi
 vinps inps 0 pwl(0 0.625 2.9u 0.625 2.91u {0.25*vdd})
@@ -49,23 +47,31 @@ rrst rsts rst 100
 rrstb rstbs rstb 100
 
 * integrator core with the adder branch as load
-xota vdd 0 sump sumn outp outn vcmo ib p1 p1b p2 p2b ota
+xota vdd 0 sump sumn outp outn vcmo ibo p1 p1b p2 p2b rst rstb ota
 xcap vdd 0 inp inn vref vcmi vcmo sump sumn outp outn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
 cloadp outp 0 0.15p
 cloadn outn 0 0.15p
 
-* the cmfb node has no dc path: tie it to its reference for the starting point only
+* the cmfb node starts at 0 V, far from its value, and the summing nodes at vcmi so that the
+* operating point has a dc path; both fixtures open at 20 ns, and the reset cycle, as the integrator
+* waits in reset while idle, must restore the common mode by itself
 .model swfix sw(vt=0.5 vh=0.1 ron=1 roff=1e18)
 vfix fix 0 pwl(0 1 20n 1 21n 0)
-sfcm xota.cmfb xota.bn fix 0 swfix
+sfcm xota.cmfb 0 fix 0 swfix
+sfsp sump vcmi fix 0 swfix
+sfsn sumn vcmi fix 0 swfix
 
 .control
-save v(outp) v(outn) v(sump) v(sumn)
+save v(outp) v(outn) v(sump) v(sumn) v(vcmo)
 tran 0.5n 4.6u
 let x = v(outp) - v(outn)
+let cm = (v(outp) + v(outn)) / 2 - v(vcmo)
+meas tran cm_strobe find cm at=1540n
 meas tran x_stored_v find x at=3000n
 meas tran x_left find x at=4530n
+let cm_reset_mv = abs(cm_strobe) * 1000
 let residue_mv = abs(x_left) * 1000
+echo "cm_reset_mv = $&cm_reset_mv"
 echo "residue_mv = $&residue_mv"
 .endc
 .end

@@ -1,18 +1,18 @@
 integrator settling of the worst full-scale packet after a reset cycle
-.option reltol=1e-4 vntol=1e-7 method=gear
+* the 0.56 V step allows 140 uV at the row's limit and the solver must resolve a tenth of that
+* (14 uV): reltol = 1e-6 bounds each output near 1 V to about 1 uV, and vntol and abstol sit below it
+.option reltol=1e-6 vntol=1e-8 abstol=1e-13 chgtol=1e-17 method=gear
 
-* supplies and references
+* supplies, bias and references
 vdd vdd 0 {vdd}
 vrefs vrefs 0 {vref}
 rref vrefs vref 10
 cref vref 0 100n
-vcmis vcmis 0 {0.25*vdd}
-rcmi vcmis vcmi 1k
-ccmi vcmi 0 10p
-vcmos vcmos 0 {0.5*vdd}
-rcmo vcmos vcmo 1k
-ccmo vcmo 0 10p
-ib ib 0 5u
+xbias vdd 0 ibo ibb vcmi vcmo bias
+
+* ncbuf's bias diode on ibb
+xloadb ibb ibb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * full-scale input, u = +0.75
 vinps inps 0 0.7
@@ -23,14 +23,16 @@ rinn inns inn 1k
 cinn inn 0 2p
 
 * phases: cycle 0 resets, cycle 1 samples, then p2 and dn stay high from t0 = 1556 ns
+* dn follows p2d: it rises 3 ns after p2 (clkgen gives 0.3 to 0.6 ns into its bench loads, the array
+* adds wiring) and falls 3 ns after p2, as p2d does
 vp1 p1s 0 pwl(0 {vdd} 540n {vdd} 542n 0 1020n 0 1022n {vdd} 1540n {vdd} 1542n 0)
 vp1b p1bs 0 pwl(0 0 540n 0 542n {vdd} 1020n {vdd} 1022n 0 1540n 0 1542n {vdd})
 vp1d p1ds 0 pwl(0 {vdd} 543n {vdd} 545n 0 1020n 0 1022n {vdd} 1543n {vdd} 1545n 0)
 vp1db p1dbs 0 pwl(0 0 543n 0 545n {vdd} 1020n {vdd} 1022n 0 1543n 0 1545n {vdd})
 vp2 p2s 0 pwl(0 0 555n 0 557n {vdd} 1005n {vdd} 1007n 0 1555n 0 1557n {vdd})
 vp2b p2bs 0 pwl(0 {vdd} 555n {vdd} 557n 0 1005n 0 1007n {vdd} 1555n {vdd} 1557n 0)
-vdn dns 0 pwl(0 0 555n 0 557n {vdd} 1008n {vdd} 1010n 0 1555n 0 1557n {vdd})
-vdnb dnbs 0 pwl(0 {vdd} 555n {vdd} 557n 0 1008n 0 1010n {vdd} 1555n {vdd} 1557n 0)
+vdn dns 0 pwl(0 0 558n 0 560n {vdd} 1008n {vdd} 1010n 0 1558n 0 1560n {vdd})
+vdnb dnbs 0 pwl(0 {vdd} 558n {vdd} 560n 0 1008n 0 1010n {vdd} 1558n {vdd} 1560n 0)
 vdp dps 0 0
 vdpb dpbs 0 {vdd}
 vrst rsts 0 pwl(0 {vdd} 1012n {vdd} 1014n 0)
@@ -49,15 +51,11 @@ rrst rsts rst 100
 rrstb rstbs rstb 100
 
 * integrator core with the adder branch as load
-xota vdd 0 sump sumn outp outn vcmo ib p1 p1b p2 p2b ota
+* rst is high at t = 0, so every capacitor node of the core has a dc path for the operating point
+xota vdd 0 sump sumn outp outn vcmo ibo p1 p1b p2 p2b rst rstb ota
 xcap vdd 0 inp inn vref vcmi vcmo sump sumn outp outn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
 cloadp outp 0 0.15p
 cloadn outn 0 0.15p
-
-* the cmfb node has no dc path: tie it to its reference for the starting point only
-.model swfix sw(vt=0.5 vh=0.1 ron=1 roff=1e18)
-vfix fix 0 pwl(0 1 20n 1 21n 0)
-sfcm xota.cmfb xota.bn fix 0 swfix
 
 .control
 save v(outp) v(outn) v(sump) v(sumn) v(xota.cmfb)
@@ -66,7 +64,6 @@ let x = v(outp) - v(outn)
 meas tran x_start find x at=1555n
 meas tran x_400 find x at=1956n
 meas tran x_final find x at=4956n
-meas tran cm_final find v(outp) at=4956n
 let x_step_v = x_final - x_start
 let err_pct = abs(x_400 - x_final) / abs(x_step_v) * 100
 echo "x_step_v = $&x_step_v"

@@ -49,18 +49,39 @@ C {sky130_stdcells/inv_2.sym} 0 200 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=V
 C {lab_pin.sym} -40 200 0 0 {name=l3 lab=CKB}
 C {lab_pin.sym} 40 200 0 0 {name=l4 lab=CK}
 T {drives the main delay and five gates} -60 250 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 0 400 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 400 0 0 {name=l5 lab=CK}
-C {lab_pin.sym} 40 400 0 0 {name=l6 lab=PAB}
+C {sky130_stdcells/nor2_1.sym} 0 400 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -60 380 0 0 {name=l5 lab=CKB}
+C {lab_pin.sym} -60 420 0 0 {name=l6 lab=P2}
+C {lab_pin.sym} 60 400 0 0 {name=l172 lab=PAX}
+T {pa waits for p2 to fall, so the adder's inputs never overlap its reset} -60 450 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} -400 1000 0 0 {name=x62 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -440 1000 0 0 {name=l173 lab=PAX}
+C {lab_pin.sym} -360 1000 0 0 {name=l174 lab=PAB}
 C {sky130_stdcells/inv_1.sym} 0 600 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 600 0 0 {name=l7 lab=PAB}
 C {lab_pin.sym} 40 600 0 0 {name=l8 lab=PA}
 C {sky130_stdcells/nor3_1.sym} 0 800 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -60 760 0 0 {name=l9 lab=PA}
 C {lab_pin.sym} -60 800 0 0 {name=l10 lab=CK}
-C {lab_pin.sym} -60 840 0 0 {name=l11 lab=P1B}
+C {lab_pin.sym} -60 840 0 0 {name=l11 lab=DS}
 C {lab_pin.sym} 60 800 0 0 {name=l12 lab=PCX}
-T {strobe only while p1 still holds the series capacitor on the gate} -60 850 0 0 0.2 0.2 {}
+T {strobe of about 10 ns, over long before p1 lets the series capacitor go} -60 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -400 1200 0 0 {name=R6 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -400 1170 0 0 {name=l175 lab=CKB}
+C {lab_pin.sym} -400 1230 0 0 {name=l176 lab=SSR}
+C {lab_pin.sym} -420 1200 0 0 {name=l177 lab=VSS}
+T {strobe length, as R3} -460 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1400 0 0 {name=C10 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} -400 1370 0 0 {name=l178 lab=SSR}
+C {lab_pin.sym} -400 1430 0 0 {name=l179 lab=VSS}
+T {strobe length, as C3} -460 1450 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} -400 1600 0 0 {name=x63 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -440 1600 0 0 {name=l180 lab=SSR}
+C {lab_pin.sym} -360 1600 0 0 {name=l181 lab=SSN}
+T {rising rc edge, as the other delays} -460 1650 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} -400 1800 0 0 {name=x64 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -440 1800 0 0 {name=l182 lab=SSN}
+C {lab_pin.sym} -360 1800 0 0 {name=l183 lab=DS}
 C {sky130_stdcells/buf_2.sym} 0 1000 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 1000 0 0 {name=l13 lab=PCX}
 C {lab_pin.sym} 40 1000 0 0 {name=l14 lab=PC}
@@ -191,16 +212,23 @@ C {lab_pin.sym} 1660 1000 0 0 {name=l90 lab=DNB}
 C {sky130_stdcells/inv_1.sym} 1600 1200 0 0 {name=x32 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1560 1200 0 0 {name=l91 lab=DNB}
 C {lab_pin.sym} 1640 1200 0 0 {name=l92 lab=DN}
-C {sky130_stdcells/nand2_1.sym} 1600 1400 0 0 {name=x33 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1540 1380 0 0 {name=l93 lab=PA}
-C {lab_pin.sym} 1540 1420 0 0 {name=l94 lab=V}
+C {sky130_stdcells/nand3_1.sym} 1600 1400 0 0 {name=x33 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1540 1360 0 0 {name=l93 lab=PA}
+C {lab_pin.sym} 1540 1400 0 0 {name=l94 lab=V}
+C {lab_pin.sym} 1540 1440 0 0 {name=l184 lab=HOLDB}
 C {lab_pin.sym} 1660 1400 0 0 {name=l95 lab=CV1B}
 C {sky130_stdcells/inv_1.sym} 2000 0 0 0 {name=x34 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1960 0 0 0 {name=l96 lab=CV1B}
 C {lab_pin.sym} 2040 0 0 0 {name=l97 lab=CV1}
-C {sky130_stdcells/nand2_1.sym} 2000 200 0 0 {name=x35 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1940 180 0 0 {name=l98 lab=PA}
-C {lab_pin.sym} 1940 220 0 0 {name=l99 lab=VB}
+C {sky130_stdcells/nand3_1.sym} 2000 200 0 0 {name=x35 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1940 160 0 0 {name=l98 lab=PA}
+C {lab_pin.sym} 1940 200 0 0 {name=l99 lab=VB}
+C {lab_pin.sym} 1940 240 0 0 {name=l185 lab=HOLDB}
+C {sky130_stdcells/dlxtp_1.sym} -400 2000 0 0 {name=x65 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -490 1990 0 0 {name=l186 lab=RSTB}
+C {lab_pin.sym} -490 2010 0 0 {name=l187 lab=PAB}
+C {lab_pin.sym} -310 1990 0 0 {name=l188 lab=HOLDB}
+T {open only while pa is low, so holdb covers the whole first cycle after the reset and no bit enters the adder there} -460 2050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2060 200 0 0 {name=l100 lab=CV0B}
 C {sky130_stdcells/inv_1.sym} 2000 400 0 0 {name=x36 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1960 400 0 0 {name=l101 lab=CV0B}

@@ -10,8 +10,9 @@ divided by the adder's attenuation:
 g is the noise-coupling gain (buffer gain times the series-capacitor
 loss), c the weight of the adder's DAC branch against its input branch.
 With g = c = ab = 1 the error e[n] = v[n] - z[n] is shaped by (1 - z^-1)^2.
-v[-1] is the bit that the comparator holds when the conversion starts;
-v[-1] = 0 gives the loop with no held bit (e[-1] = 0).
+No bit is held into a conversion as the design is built: v[-1] = 0 and
+e[-1] = 0, and the loop is odd-symmetric in u. A held bit of +1 or -1 can
+still be given as v[-1] to model a bit held through the reset.
 """
 import numpy as np
 
@@ -74,8 +75,10 @@ def brute_force_weights(cycles):
     return weights, cycles * (cycles + 1) / 2
 
 
-def run(u, cycles, g=1.0, c=1.0, ab=1.0, v_start=1.0, noise=None):
+def run(u, cycles, g=1.0, c=1.0, ab=1.0, v_start=0.0, noise=None):
     """One conversion: returns bits v[-1..M-1], z[0..M-1] and x[0..M-1].
+
+    v_start is v[-1], 0 for no held bit.
 
     noise, if given, is added to u in each cycle (input-referred, in VREF).
     """
@@ -101,7 +104,10 @@ def run(u, cycles, g=1.0, c=1.0, ab=1.0, v_start=1.0, noise=None):
 
 
 def accumulate(bits, cycles):
-    """The decimator as built: A1 += v, A2 += A1, with A2 preset to v[-1]."""
+    """The decimator: A1 += v, A2 += A1, with A2 preset to v[-1].
+
+    With no held bit v[-1] = 0, so A2 starts at 0 as the decimator is built.
+    """
     bits = np.asarray(bits)
     if bits.shape != (cycles + 1,) or not np.all(np.abs(bits[1:]) == 1) or abs(bits[0]) > 1:
         raise ValueError("bits must be v[-1] (+1, -1 or 0) and cycles values of +1 or -1")

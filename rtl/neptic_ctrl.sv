@@ -55,7 +55,7 @@ module neptic_ctrl (
             count   <= '0;
             a1      <= '0;
             a2      <= '0;
-            rstl    <= 1'b0;
+            rstl    <= 1'b1;
             sel     <= 1'b0;
             busy    <= 1'b0;
         end else begin
@@ -74,6 +74,9 @@ module neptic_ctrl (
                 rstl   <= 1'b1;
             end else begin
                 case (state)
+                    // the integrator waits in reset, so every conversion starts from the same state
+                    IDLE: rstl <= 1'b1;
+
                     // the clock generator retimes the reset by one cycle
                     RESET: state <= SETTLE;
 
@@ -92,6 +95,7 @@ module neptic_ctrl (
                         if (count == last) begin
                             state <= IDLE;
                             done  <= 1'b1;
+                            rstl  <= 1'b1;
                         end
                     end
 

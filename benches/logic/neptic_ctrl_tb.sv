@@ -51,9 +51,12 @@ module neptic_ctrl_tb;
             @(posedge clk);
             #1 waited++;
             check(busy || drdy, "busy holds until drdy");
+            if (waited == 5)
+                check(!rstl, "the integrator leaves reset for the run");
         end
         check(waited == cycles + 3, $sformatf("drdy after %0d cycles, not %0d", waited, cycles + 3));
         check(!busy, "busy falls with drdy");
+        check(rstl, "the integrator waits in reset after the result");
         code = $signed(dout);
         clipped = ovr;
         check(code - expected(first, cycles) <= 1 && expected(first, cycles) - code <= 1,
@@ -123,7 +126,7 @@ module neptic_ctrl_tb;
         @(negedge clk) start = 1'b0;
         repeat (5) @(negedge clk);
         #100 rst_n = 1'b0;
-        #1 check(!busy && !drdy && !rstl && dout == 0, "reset clears the outputs at once");
+        #1 check(!busy && !drdy && rstl && dout == 0, "reset clears the outputs at once and holds the integrator in reset");
         #200 rst_n = 1'b1;
         repeat (40) @(posedge clk);
         #1 check(!busy && !drdy, "nothing runs after reset");
