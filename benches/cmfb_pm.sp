@@ -48,7 +48,7 @@ rrst rsts rst 100
 rrstb rstbs rstb 100
 
 * ota side of the break: adder load, output wiring and a replica of the ci and cs network
-xota vdda 0 sump sumn ap an vcmo ibo p1 p1b p2 p2b rst rstb ota
+xota vdda 0 sump sumn ap an vcmo ibo p1 p1b p2 p2b ota
 cloadp ap 0 0.15p
 cloadn an 0 0.15p
 crepp ap repp 1p
@@ -72,14 +72,19 @@ icmp 0 ap dc 0 ac 0
 icmn 0 an dc 0 ac 0
 
 * network side
-xcap vdd 0 inp inn vref vcmi vcmo sump sumn bp bn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
+xcap vdd 0 inp inn vref vcmi sump sumn bp bn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
 
-* the transient starts in the reset cycle, which ties the cmfb node to its reference; for the
-* operating point each capacitor-only node is held by the transient's charge on its capacitor (ci,
-* or the cmfb sense capacitors) through a fixture that is a short at dc and open in ac
+* the cmfb node and the output common mode have no dc path: they start from their references through
+* switches that open at 20 ns;
+* for the operating point each capacitor-only node is held by the transient's charge on its capacitor
+* (ci, or the cmfb sense capacitors) through a fixture that is a short at dc and open in ac
 .model swfix sw(vt=0.5 vh=0.1 ron=1 roff=1e18)
 vhold hold 0 dc 1 pwl(0 0 1u 0)
 vboth both 0 dc 1 pwl(0 1 20n 1 21n 0)
+vstart start 0 dc 0 pwl(0 1 20n 1 21n 0)
+sfcb xota.cmfb xota.bn start 0 swfix
+sfop ap vcmo start 0 swfix
+sfon an vcmo start 0 swfix
 vfsn bp fsn dc {0.25*vdd}
 lfsn fsn fsn1 1e-9
 sfsn fsn1 sumn hold 0 swfix

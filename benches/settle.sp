@@ -51,11 +51,18 @@ rrst rsts rst 100
 rrstb rstbs rstb 100
 
 * integrator core with the adder branch as load
-* rst is high at t = 0, so every capacitor node of the core has a dc path for the operating point
-xota vdd 0 sump sumn outp outn vcmo ibo p1 p1b p2 p2b rst rstb ota
-xcap vdd 0 inp inn vref vcmi vcmo sump sumn outp outn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
+xota vdd 0 sump sumn outp outn vcmo ibo p1 p1b p2 p2b ota
+xcap vdd 0 inp inn vref vcmi sump sumn outp outn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
 cloadp outp 0 0.15p
 cloadn outn 0 0.15p
+
+* the cmfb node and the output common mode have no dc path: tie them to their references for the
+* starting point only
+.model swfix sw(vt=0.5 vh=0.1 ron=1 roff=1e18)
+vfix fix 0 pwl(0 1 20n 1 21n 0)
+sfcm xota.cmfb xota.bn fix 0 swfix
+sfop outp vcmo fix 0 swfix
+sfon outn vcmo fix 0 swfix
 
 .control
 save v(outp) v(outn) v(sump) v(sumn) v(xota.cmfb)

@@ -54,6 +54,17 @@ def read_record(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def supply_up(record, share=0.9):
+    """The record from the first point where vdd reaches share of its peak."""
+    start = int(np.argmax(record["vdd"] >= share * record["vdd"].max()))
+    if record["vdd"].max() <= 0:
+        raise ValueError("vdd never rises in the record")
+    trimmed = {name: values[start:] for name, values in record.items()}
+    if len(trimmed["time"]) < 2:
+        raise ValueError("the record ends as the supply comes up")
+    return trimmed
+
+
 def crossings(record, name):
     """Rises and falls of a node through vdd/2: index before, and time."""
     level = record[name] - record["vdd"] / 2
@@ -181,7 +192,8 @@ def fit_gain(record, strobes, conversions, decisions):
 
 
 def figures(path):
-    record = read_record(path)
+    # nodes pass vdd/2 at random while the supply ramps, so that stretch is dropped
+    record = supply_up(read_record(path))
     strobes, rise_times = find_strobes(record)
     decisions, flipped = decide(record, strobes, rise_times)
     conversions = find_conversions(record, strobes)

@@ -10,7 +10,6 @@ C {ipin.sym} -400 -20 0 0 {name=p3 lab=INP}
 C {ipin.sym} -400 20 0 0 {name=p4 lab=INN}
 C {ipin.sym} -400 60 0 0 {name=p5 lab=VREF}
 C {ipin.sym} -400 100 0 0 {name=p6 lab=VCMI}
-C {ipin.sym} -400 140 0 0 {name=p7 lab=VCMO}
 C {iopin.sym} -400 180 0 0 {name=p8 lab=SUMP}
 C {iopin.sym} -400 220 0 0 {name=p9 lab=SUMN}
 C {iopin.sym} -400 260 0 0 {name=p10 lab=OUTP}
@@ -137,30 +136,18 @@ C {lab_pin.sym} 340 980 0 1 {name=l70 lab=RST}
 C {lab_pin.sym} 380 1010 0 0 {name=l71 lab=VCMI}
 C {lab_pin.sym} 380 980 0 0 {name=l72 lab=VSS}
 T {reset of the summing node to VCMI} 320 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 980 0 0 {name=MZOPN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 980 0 0 {name=MZON L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 950 0 0 {name=l73 lab=OUTP}
 C {lab_pin.sym} 700 980 0 1 {name=l74 lab=RST}
-C {lab_pin.sym} 740 1010 0 0 {name=l75 lab=VCMO}
+C {lab_pin.sym} 740 1010 0 0 {name=l75 lab=OUTN}
 C {lab_pin.sym} 740 980 0 0 {name=l76 lab=VSS}
-T {low-Vt tg, output plate to VCMO} 680 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 980 0 0 {name=MZOPP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1100 1010 0 0 {name=l77 lab=VCMO}
+T {low-Vt tg joins the output plates; the ota's own cmfb keeps their common mode, so no dc flows into vcmo while idle} 680 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 980 0 0 {name=MZOP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1100 1010 0 0 {name=l77 lab=OUTN}
 C {lab_pin.sym} 1060 980 0 1 {name=l78 lab=RSTB}
 C {lab_pin.sym} 1100 950 0 0 {name=l79 lab=OUTP}
 C {lab_pin.sym} 1100 980 0 0 {name=l80 lab=VDD}
-T {low-Vt tg, output plate to VCMO} 1040 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 980 0 0 {name=MZONN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1460 950 0 0 {name=l81 lab=OUTN}
-C {lab_pin.sym} 1420 980 0 1 {name=l82 lab=RST}
-C {lab_pin.sym} 1460 1010 0 0 {name=l83 lab=VCMO}
-C {lab_pin.sym} 1460 980 0 0 {name=l84 lab=VSS}
-T {low-Vt tg, output plate to VCMO} 1400 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 980 0 0 {name=MZONP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1010 0 0 {name=l85 lab=VCMO}
-C {lab_pin.sym} 1780 980 0 1 {name=l86 lab=RSTB}
-C {lab_pin.sym} 1820 950 0 0 {name=l87 lab=OUTN}
-C {lab_pin.sym} 1820 980 0 0 {name=l88 lab=VDD}
-T {low-Vt tg, output plate to VCMO} 1760 1040 0 0 0.2 0.2 {}
+T {low-Vt tg, as above} 1040 1040 0 0 0.2 0.2 {}
 C {capa.sym} 0 1240 0 0 {name=CWSUMP m=1 value=5f}
 C {lab_pin.sym} 0 1210 0 0 {name=l89 lab=SUMP}
 C {lab_pin.sym} 0 1270 0 0 {name=l90 lab=VSS}

@@ -16,8 +16,6 @@ C {ipin.sym} -400 220 0 0 {name=p9 lab=P1}
 C {ipin.sym} -400 260 0 0 {name=p10 lab=P1B}
 C {ipin.sym} -400 300 0 0 {name=p11 lab=P2}
 C {ipin.sym} -400 340 0 0 {name=p12 lab=P2B}
-C {ipin.sym} -400 380 0 0 {name=p13 lab=RST}
-C {ipin.sym} -400 420 0 0 {name=p14 lab=RSTB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MB L=1 W=4 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} -20 200 0 1 {name=l2 lab=IB}
@@ -258,21 +256,9 @@ C {capa.sym} 0 2020 0 0 {name=CWCM m=1 value=5f}
 C {lab_pin.sym} 0 1990 0 0 {name=l153 lab=CMFB}
 C {lab_pin.sym} 0 2050 0 0 {name=l154 lab=VSS}
 T {wire-load estimate} -40 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2020 0 0 {name=MRSN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 1990 0 0 {name=l155 lab=CMFB}
-C {lab_pin.sym} 340 2020 0 1 {name=l156 lab=RST}
-C {lab_pin.sym} 380 2050 0 0 {name=l157 lab=BN}
-C {lab_pin.sym} 380 2020 0 0 {name=l158 lab=VSS}
-T {cmfb to its reference in reset, low-Vt as bn is near 0.7 V, minimum size for little injection} 320 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2020 0 0 {name=MRSP L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 740 2050 0 0 {name=l159 lab=BN}
-C {lab_pin.sym} 700 2020 0 1 {name=l160 lab=RSTB}
-C {lab_pin.sym} 740 1990 0 0 {name=l161 lab=CMFB}
-C {lab_pin.sym} 740 2020 0 0 {name=l162 lab=VDD}
-T {pmos half, passes a cmfb node left near vdd and cancels part of the nmos charge} 680 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 2020 0 0 {name=MNBC L=0.5 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 1990 0 0 {name=l163 lab=BN}
 C {lab_pin.sym} 1060 2020 0 1 {name=l164 lab=VCN}
 C {lab_pin.sym} 1100 2050 0 0 {name=l165 lab=BNX}
 C {lab_pin.sym} 1100 2020 0 0 {name=l166 lab=VSS}
-T {holds the reference drain at the sinks' drain voltage, so cmfb = bn balances the output branches (the reset leaves cmfb there); current density of the nmos cascode} 1040 2080 0 0 0.2 0.2 {}
+T {holds the reference drain at the sinks' drain voltage, so cmfb near bn balances the output branches and the output common mode sits close to vcmo; current density of the nmos cascode} 1040 2080 0 0 0.2 0.2 {}

@@ -309,6 +309,27 @@ def test_empty_and_header_only_records_fail(tmp_path):
         strobes.figures(path)
 
 
+def test_supply_ramp_is_left_out(tmp_path):
+    # rst and pc toggle at random while vdd ramps over the first two cycles
+    columns = build(conversions(plain(24, seed=1), idle=[cycle(), cycle()]))
+    time = columns["time"]
+    columns["vdd"] = np.minimum(VDD, VDD * time / (2 * US))
+    low = time < 1.7 * US
+    rng = np.random.default_rng(5)
+    for name in ("rst", "pc", "oa", "ob"):
+        columns[name] = np.where(low, rng.uniform(0, columns["vdd"]), columns[name])
+    values = strobes.figures(write(tmp_path / "strobes.dat", columns))
+    clean = figures(tmp_path, conversions(plain(24, seed=1), idle=[cycle(), cycle()]))
+    assert values == clean
+
+
+def test_record_with_a_dead_supply_fails(tmp_path):
+    columns = build(conversions(plain(24, seed=1)))
+    columns["vdd"] = np.zeros_like(columns["vdd"])
+    with pytest.raises(ValueError):
+        strobes.figures(write(tmp_path / "strobes.dat", columns))
+
+
 def test_record_without_a_reset_fall_fails(tmp_path):
     with pytest.raises(ValueError, match="rst"):
         figures(tmp_path, plain(30, seed=7))
