@@ -205,8 +205,9 @@ foreach k 2750 3250 3750 4250 4750 5250
   let logic_ok = logic_ok * want
 end
 echo "logic_ok = $&logic_ok"
-* the strobe is high just after the falling clk edge and over well before p1 falls
-let pc_ok = (v(pc)[3006] gt $half) * (v(pc)[4006] gt $half) * (v(pc)[3030] lt $half) * (v(pc)[4030] lt $half)
+* the strobe is high just after the falling clk edge and over well before p1 falls, and absent in reset
+let pc_ok = (v(pc)[4006] gt $half) * (v(pc)[5006] gt $half) * (v(pc)[4030] lt $half) * (v(pc)[5030] lt $half)
+let pc_ok = pc_ok * (v(pc)[3006] lt $half) * (v(pc)[2006] gt $half)
 echo "pc_ok = $&pc_ok"
 .endc
 .end

@@ -32,8 +32,9 @@ rfast fasts fastp 100
 .tran 2n {tend} 0 5n
 
 .control
-* a longer step, or the default reltol, lets the latched comparator flip over in the solver
-option method=gear klu reltol=1e-4
+* a longer step lets a latched comparator flip over in the solver; the short strobe keeps the
+* default reltol safe, and every run counts the flips
+option method=gear klu
 save v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(drdy) v(ovr)
 save v(xdut.xmod.pc) v(xdut.xmod.xcmp.oa) v(xdut.xmod.xcmp.ob) v(xdut.xmod.v) v(xdut.xmod.gp) v(xdut.xmod.gn)
 save v(xdut.xmod.outp) v(xdut.xmod.outn) v(inp) v(inn) v(xdut.xmod.rst) v(xdut.xmod.vcmo) v(vdd)

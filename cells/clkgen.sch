@@ -82,10 +82,15 @@ T {rising rc edge, as the other delays} -460 1650 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} -400 1800 0 0 {name=x64 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -440 1800 0 0 {name=l182 lab=SSN}
 C {lab_pin.sym} -360 1800 0 0 {name=l183 lab=DS}
-C {sky130_stdcells/buf_2.sym} 0 1000 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 1000 0 0 {name=l13 lab=PCX}
-C {lab_pin.sym} 40 1000 0 0 {name=l14 lab=PC}
-T {drives the comparator tail and precharge gates} -60 1050 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 0 1000 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -60 980 0 0 {name=l13 lab=PCX}
+C {lab_pin.sym} -60 1020 0 0 {name=l189 lab=RSTB}
+C {lab_pin.sym} 60 1000 0 0 {name=l14 lab=PCN}
+T {no strobe while the integrator is in reset: a decision on the cleared gates is never used} -60 1050 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} -400 2200 0 0 {name=x66 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -440 2200 0 0 {name=l190 lab=PCN}
+C {lab_pin.sym} -360 2200 0 0 {name=l191 lab=PC}
+T {drives the comparator tail and precharge gates} -460 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R1 W=0.35 L=138 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l15 lab=CKB}
 C {lab_pin.sym} 0 1230 0 0 {name=l16 lab=SD}
@@ -241,12 +246,12 @@ C {lab_pin.sym} 2060 600 0 0 {name=l106 lab=GAP}
 T {open only between p2d falling and p1 rising, while clk is high} 1940 650 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlxtp_1.sym} 2000 800 0 0 {name=x37 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1910 790 0 0 {name=l107 lab=RSTL}
-C {lab_pin.sym} 1910 810 0 0 {name=l108 lab=PC}
+C {lab_pin.sym} 1910 810 0 0 {name=l108 lab=PCX}
 C {lab_pin.sym} 2090 790 0 0 {name=l109 lab=RST1}
-T {takes rstl in the middle of the cycle} 1940 850 0 0 0.2 0.2 {}
+T {takes rstl in the middle of the cycle, from the strobe before its reset gate} 1940 850 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlxtp_1.sym} 2000 1000 0 0 {name=x38 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1910 990 0 0 {name=l110 lab=SELL}
-C {lab_pin.sym} 1910 1010 0 0 {name=l111 lab=PC}
+C {lab_pin.sym} 1910 1010 0 0 {name=l111 lab=PCX}
 C {lab_pin.sym} 2090 990 0 0 {name=l112 lab=SEL1}
 T {takes sell in the middle of the cycle} 1940 1050 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlxtp_1.sym} 2000 1200 0 0 {name=x39 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }

@@ -29,9 +29,8 @@ module loop_model (
 
     always @(negedge clk) begin
         if (rst_analog) begin
-            // the comparator sees a cleared adder and decides on its offset; the
-            // clock generator keeps that bit out of the adder in the next cycle
-            v <= 1'b0;
+            // no strobe in reset, so v holds; the clock generator keeps the v[n-1]
+            // branch off in the next cycle
             v_prev = 0.0;
         end else begin
             z = x + u - v_prev + g * z;
