@@ -32,9 +32,11 @@ rfast fasts fastp 100
 .tran 2n {tend} 0 5n
 
 .control
-* a longer step lets a latched comparator flip over in the solver; the short strobe keeps the
-* default reltol safe, and every run counts the flips
-option method=gear klu
+* at the default reltol a latched comparator or kit latch can change state inside the solver;
+* reltol = 1e-4 prevents it, and the step control that XSPICE tightens to trtol = 1 goes back to
+* ngspice's usual 7, which keeps the cpu time of the looser reltol
+option method=gear klu reltol=1e-4
+set xtrtol=7
 save v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(drdy) v(ovr)
 save v(xdut.xmod.pc) v(xdut.xmod.xcmp.oa) v(xdut.xmod.xcmp.ob) v(xdut.xmod.v) v(xdut.xmod.gp) v(xdut.xmod.gn)
 save v(xdut.xmod.outp) v(xdut.xmod.outn) v(inp) v(inn) v(xdut.xmod.rst) v(xdut.xmod.vcmo) v(vdd)

@@ -11,9 +11,13 @@ g = 1.022 to 1.026, against 0.998 with ideal stand-ins. The comparator was
 clocked through the whole low half of CLK, so it precharged while the gate
 node floated on its own 30 fF. The change of the input pair's channel charge
 then moved the floating gate by an amount that follows the signal, and the
-next series connection added it to the stored error. The strobe (PC) now ends
-when P1 falls, so both comparator transitions happen while the series
-capacitor still holds the gate. g then reads 1.003 to 1.009.
+next series connection added it to the stored error. The strobe (PC) was
+made to end when P1 falls, so both comparator transitions happen while the
+series capacitor still holds the gate, and g then read 1.003 to 1.009. In
+the clock generator, though, PC and the series switch fell within a gate
+delay of each other, and the whole circuit fitted g = 1.02 to 1.03. The
+strobe now lasts 6 to 10 ns and ends 28 to 42 ns before the series switch
+opens.
 
 Capture by charge sharing cannot reach g = 1
 --------------------------------------------
@@ -115,8 +119,43 @@ time, the StrongARM comparator, fully latched and with its strobe still high,
 changed state after a 12 ns step in about one conversion cycle in ten. The
 loop took the flipped bit as a decision, the adder state ran to 20 times its
 normal peak, and the 32-cycle codes came out at half scale at every corner.
-No such flip happens with steps of 5 ns, so the conversion and power benches
-keep 5 ns.
+The conversion and power benches keep a largest step of 5 ns.
+
+Latched comparator changed state at the default tolerance
+---------------------------------------------------------
+Even with 5 ns steps, the latched StrongARM changed state about 30 ns into
+its 40 ns strobe in about one strobe in ten at ff_hot, at the default
+reltol of 1e-3. The change came in a single time step of 3 to 4 ns, taken
+just as the clock generator's P1 delay began to switch, with no input of the
+comparator moving. A 43 us run of conv32 at ff_hot counted 3 such strobes
+out of 43. The strobe now ends 6 to 10 ns after it starts (an RC delay in
+the clock generator, ``strobe_ns`` in the clkgen bench), so the StrongARM is
+latched only briefly and the SR latch of kit cells holds the bit for the
+rest of the cycle. The same 43 us run then counted no change. With the step
+control relaxed (ngspice's ``xtrtol`` of 7 instead of the 1 that it uses with
+XSPICE devices) it counted 3 again, one of them 4 ns into the short strobe
+after a 3 ns step, and whole conversions at reltol = 1e-3 still showed such
+changes on the strobes of the reset cycle, where both inputs are equal.
+
+Kit latch changed state in the solver
+-------------------------------------
+A 32-cycle run at ss_cold and reltol = 1e-3, with the short strobe and no
+comparator flip, read +29292 for the +90 % conversion where -29458 came out
+for -90 %. The fit of the loop equation left 13 mV rms against 0.5 mV in a
+clean run. Saving the clock generator's nodes showed the SEL latch (a kit
+dlxtp, closed at the time) taking its input in one time step as P2 began to
+rise, so the same noise-coupling capacitor served two cycles and one stored
+error was lost. The design has no race there: SEL1 had changed during the
+strobe, 70 ns earlier, and the latch gate stayed low. Like the comparator,
+any bistable cell of the kit can change state inside the solver at the
+default tolerance. The conversion benches therefore run at reltol = 1e-4,
+which gave the same codes at ss_cold (-29458, +29458, 0) with 0.6 mV of fit
+residual. To pay for it, ngspice's step control goes back from the trtol
+of 1 that it forces with XSPICE devices to its usual 7 (``set xtrtol=7``):
+the 32-cycle run at ss_cold took 563 s at reltol = 1e-4 with trtol = 7,
+560 s at 1e-3 with trtol = 1, 736 s at 3e-4 with trtol = 1 and about
+1050 s at 1e-4 with trtol = 1. The benches print ``flips`` for the
+comparator and ``fit_rms_mv`` for the loop as a whole.
 
 Power bench ran twice
 ---------------------
@@ -142,20 +181,56 @@ With the first start at 10 us after power-up, mismatch sample 2 of the
 output common mode was still at 0.55 V, since the switched-capacitor CMFB had
 not yet settled, and through the integrator branch it pulled the comparator
 inputs down to 0.57 V. The later conversions of the same run were normal. The
-conversion benches now start 20 us after power-up, and all ten samples stay
-within 1.29 LSB8.
+conversion benches then started 20 us after power-up, and all ten samples
+stayed within 1.29 LSB8. The reset now restores the common mode (below).
 
-Conversion error follows the bit pattern
-----------------------------------------
+Conversion error followed the bit pattern
+-----------------------------------------
 Moving the first conversion from 10 us to 20 us after power-up changed
 conv128_mid at tt from 0.37 to 2.28 LSB12 and conv32_mid at ff_hot from 0.002
-to 1.94 LSB8. Both misses are about 3 A2 units a conversion, more than the
-loop's own residue (at most about one unit in the three-point error from the
-model with random offset and gain). The suspected cause is the comparator
-decision in the analog reset cycle: the gates are cleared to VCMO, so the
-StrongARM sees exactly balanced inputs and can stay metastable, and the held
-bit v[-1] that the adder's DAC branch uses in the first cycle can then differ
-from the one the logic presets into A2. A first try at a fix suppressed the
-strobe in the reset cycle (PC gated by RSTB), so that the latch would keep its
-last clean decision. Run once on conv128 at tt in a separate copy, it made
-every code read -32768, so it was not kept, and both rows stay pending.
+to 1.94 LSB8. The comparator changing state inside the solver (see above)
+and a common mode still recovering at the first conversion account for both
+misses. The common-mode feedback capacitors kept whatever charge they had,
+so after power-up the OTA outputs started near a rail and recovered at about
+30 mV a cycle. The held bit v[-1], decided on shorted inputs in the reset
+cycle, was a third hazard. The OTA now restores its common-mode feedback
+charge in the conversion reset, the integrator waits in reset while the
+converter is idle, and no bit is held into a conversion: the clock generator
+keeps the v[n-1] branch off through the whole first cycle, and A2 starts at
+zero. A first try at suppressing the strobe in the reset cycle made every
+code read -32768, because the latch that retimes the end of the reset was
+clocked by the same strobe, so the reset never ended. The strobe is now
+suppressed in reset after the latch has taken its own copy.
+
+Common-mode jump at the release of the reset
+--------------------------------------------
+With CMFB tied to its reference BN during the reset, the output common mode
+still jumped by 6 to 11 mV when the reset ended. The reference diode's drain
+sat at about 0.7 V while the sinks' drains sat at 0.27 V, so CMFB = BN left
+170 nA a side unbalanced, which the sense capacitors multiplied before the
+first refresh. A cascode on the reference diode (MNBC, biased from VCN)
+brings the drains together and the jump to 0.1 to 1.4 mV (``resid``).
+
+One reset cycle cannot recover from a power-up state
+----------------------------------------------------
+Starting with the OTA outputs near VDD, a single reset cycle left the output
+common mode 30 to 87 mV from VCMO at the next strobe. Clearing Ci dumps
+about 1.8 pC onto VCMO, whose divider then recovers over several
+microseconds while the OTA already follows the new value. The logic now
+holds the integrator in reset whenever it is idle (and while RST_N is low),
+so the outputs never leave VCMO between conversions and the first
+conversion after power-up starts after some 20 us of reset.
+
+Common-mode divider too slow at power-up
+----------------------------------------
+VCMI and VCMO came from a divider of four 586 kOhm resistors with 10.8 pF on
+each tap, 9 to 14 % off 20 us after a 10 us supply ramp. A single divider
+cannot meet 0.1 % at ss_cold within the bias cell's 15 uA at ff_hot, since
+the resistors change little between corners and the slow mode is about
+1.4 RC. A fast divider of four 50 kOhm resistors now precharges both taps
+through two switches while an RC timer from VDD (2.4 MOhm and 10.8 pF) holds
+them on, until 15 to 20 us after the ramp starts, and the 300 kOhm divider
+holds the taps afterwards. The first timer ended too early, because the
+first inverter switches near 0.39 VDD, and a 10/0.15 supply switch leaked
+1 uA at ff_hot; a 2.4 MOhm timer and a 40/0.5 switch fixed both. The
+precharge leaves the taps within 0.031 % at 30 us (``bias_start``).

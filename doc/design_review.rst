@@ -158,3 +158,114 @@ was checked against the first cut by the shortest run that shows it.
        must conduct (each current above half its design value), and a current
        that never reaches it gives a large error.
      - ``bias_start``, and the planted fault ``bias_startup_sense``
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read as netlists and rerun with extra saved
+nodes, and the plan's two changes (no held bit, a reset that restores the
+common mode) were reviewed again. The rows below give each finding, what was
+built for it, and the figure that now covers it. Figures named here come
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - FC1
+     - At reltol = 1e-3 the latched StrongARM changed state about 30 ns into
+       its strobe in about one strobe in ten at ff_hot, with nothing moving.
+     - blocks every conversion row
+     - The strobe lasts 6 to 10 ns and is suppressed in reset, and the
+       conversion benches run at reltol = 1e-4 with ngspice's usual step
+       control (``xtrtol`` = 7), which also keeps the clock generator's
+       kit latches from changing state in the solver (see the design
+       failure notes for the runs behind the choice).
+     - rows ``conv128_flips``, ``conv32_flips`` and ``conv32_flips_mc`` on
+       ``flips``, counted from the saved comparator nodes
+       (``benches/strobes.py``, ``tests/test_strobes.py``); ``fit_rms_mv``
+       printed for the loop as a whole
+   * - FC2
+     - The operating point fell back to a transient and the OTA outputs
+       started near a rail, recovering at about 30 mV a cycle.
+     - blocks the conversion rows
+     - The conversion reset ties the CMFB node to its reference while the
+       outputs are held at VCMO, and the integrator waits in reset while the
+       converter is idle. The conversion benches ramp VDD from 0 V and make
+       their first START 20 us after the ramp.
+     - ``cm_start_mv`` printed by the conversion benches; ``cm_reset_mv``
+       of ``resid``
+   * - FC3
+     - The bit decided on shorted inputs in the reset cycle entered the
+       adder and the decimator separately.
+     - blocks conv32_mid
+     - No held bit. The v[n-1] branch stays off through the first cycle and
+       A2 starts at zero; the model's default follows.
+     - ``clkgen`` (``first_cycle_ok``), logic bench, ``tests/test_model.py``
+   * - FC4
+     - The whole circuit fitted g = 1.020 to 1.029, because PC and the
+       series switch fell within a gate delay, and PA rose before P2 fell.
+     - g above its window
+     - The strobe ends 28 to 42 ns before the series switch opens, and PA
+       is gated by P2, so it rises 0.4 to 1.0 ns after P2 falls. ``adder_g``
+       still runs with ideal phases.
+     - ``clkgen`` (``pc_before_s_ns``, ``p2_before_pa_ns``); ``g_fit``
+       printed by the conversion benches
+   * - FC5
+     - The IP's switches are written at sizes other than the tg cell's, and
+       the README and comments claim 3.4 kOhm for all of them.
+     - false claims, settling margin at ss_cold
+     - Not done yet: the tg bench still covers one size.
+     - open
+   * - FC6
+     - VCMI and VCMO settled with a 6 us time constant and were 5 to 14 %
+       off 20 us after the ramp; bias_start judged only the currents.
+     - hides a slow common-mode start
+     - A timed fast divider precharges both taps at power-up.
+       ``bias_start`` prints their errors and loads the cell with copies of
+       the OTA's and ncbuf's bias diodes.
+     - ``bias_start`` (``vcmi_err_pct``, ``vcmo_err_pct``)
+   * - FC7
+     - Block benches took bias and references from ideal sources.
+     - block figures in conditions the IP does not give
+     - settle, ota_pm, cmfb_pm and resid take IBO, VCMI and VCMO from the
+       bias cell. adder_g, ncbuf and comp still use ideal neighbours.
+     - the benches named; the rest open
+   * - FC8
+     - settle could not resolve its own limit, and its DAC moved with P2.
+     - the row could not fail for the right reason
+     - reltol = 1e-6 with tight abstol and chgtol; DN follows P2 by 3 ns as
+       P2D does.
+     - ``settle``
+   * - FC9
+     - Clock nets run across the arrays with no wire-load estimate.
+     - timing margin at ff_hot
+     - Not done yet.
+     - open
+   * - FC10
+     - The leaf cells were written by Python scripts.
+     - maintainability
+     - The scripts are gone and the .sch files are the sources.
+     - the build netlists the .sch files
+   * - FC11
+     - CI took 28.8 min on 8 cores with conv128 at 29 min of CPU.
+     - costs the CI aim
+     - See the README's CPU table for the present figures.
+     - README
+   * - CH1
+     - A first-cycle gate retimed like RST would switch the v[n-1] branch
+       off only after PA rose.
+     - blocks conv32_mid
+     - The gate (HOLDB) comes from a kit latch open only while PA is low.
+     - ``clkgen`` (``first_cycle_ok``)
+   * - CH2
+     - A hold raised by the logic would be retimed into cycle 1.
+     - blocks the conversion rows
+     - The gate is made in the clock generator, and the logic bench's loop
+       model zeroes v[n-1] only in the first cycle.
+     - logic bench

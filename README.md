@@ -95,16 +95,19 @@ gain:
     v[n]   = sgn(z[n])
     x[n+1] = x[n] + a (u[n] - v[n])                integrator
 
-With g = 1 this is the plan's loop with e[n] = v[n] - z[n]. Summed over a
-conversion from x[0] = 0 and z[-1] = 0, the adder output gives
+With g = 1 this is the plan's loop with e[n] = v[n] - z[n]. No bit is held
+into a conversion: in the first cycle after the reset the v[n-1] branch stays
+off, so v[-1] = 0, and with x[0] = 0 and z[-1] = 0 the adder output at the end
+of a conversion gives
 
-    sum_{k=0}^{M-1} (M - k) v[k] + v[-1] = u M(M+1)/2 + e[M-1]
+    sum_{k=0}^{M-1} (M - k) v[k] = u M(M+1)/2 + e[M-1]
 
-v[-1] is the bit that the comparator holds through the conversion reset. The
-decimator is A1 += v, A2 += A1 with A2 preset to v[-1], and
+The decimator is A1 += v, A2 += A1, both starting at zero, and
 DOUT = A2 * 32768 / (0.75 W) with W = M(M+1)/2, rounded and clipped. The
 numpy model in `model/loop.py` derives these weights from the adder output
 and checks them against the difference equations (`tests/test_model.py`).
+With no held bit the loop is odd-symmetric, so conversions of +u and -u give
+codes of equal size and opposite sign.
 
 Each half of the adder has a direct branch Cu (50 fF), an integrator branch
 Cx = b Cu, a branch Cv = Cu that subtracts v[n-1] at the adder's own
@@ -133,17 +136,24 @@ uses matches the stored error and g is the buffer's gain.
 | BUSY | output | high from START until DRDY |
 | OVR | output | with DRDY, the result was clipped |
 
-A conversion takes M + 3 cycles from the sampled START to DRDY: the logic's
-reset request, the analog reset (the clock generator retimes the request by
-one cycle, so that it changes only between P2D and P1), M cycles, and the
-result.
+While the converter is idle, and while RST_N is low, the integrator is held
+in reset: the summing nodes sit at VCMI, the OTA outputs are joined, the
+noise-coupling capacitors and the comparator inputs are cleared, and the
+comparator is not strobed. The OTA's switched-capacitor common-mode feedback
+keeps running, so its sense capacitors hold their nominal charge when a
+conversion starts. A conversion takes M + 3 cycles from the sampled START to
+DRDY: the logic's reset request, the last reset cycle (the clock generator
+retimes the request by one cycle, so that it changes only between P2D and P1),
+M cycles, and the result. The first START may come 20 us after the start of
+a supply ramp of up to 10 us, by which time the bias cell has precharged VCMI
+and VCMO.
 
 ### Timing of one cycle
 
 | phase | high | use |
 |---|---|---|
-| PA | CLK high | adder inputs, capture of the error through `ncbuf` |
-| PC | from the falling CLK edge to the fall of P1 | comparator strobe |
+| PA | CLK high, once P2 has fallen | adder inputs, capture of the error through `ncbuf` |
+| PC | 6 to 10 ns from the falling CLK edge, not in reset | comparator strobe, over 28 to 42 ns before P1 falls |
 | P1, P1D | after P2D falls plus a gap, until about 40 ns after the falling CLK edge | Cs samples the input (top plate on P1, bottom plate on P1D) |
 | P2, P2D | after P1D falls plus a gap, until the rising CLK edge | integration, DAC on P2D |
 
