@@ -21,50 +21,64 @@ code.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) and from
-the last sign-off run of 2026-12-21 (`signoff run signoff/neptic.toml` from a
-clean clone, as `.ci/run` does, with the first conversion 20 us after
-power-up), except the block figures, which come from `make blocks` on the same
-day. The loop figures come from the numpy model.
-
-An earlier run of the same circuit with the first conversion 10 us after
-power-up, before the CMFB had settled, gave conv128_mid 0.37 LSB12 and
-conv32_mid 0.002, 0.32 and 0.002 LSB8, but 1.91 LSB8 on one mismatch sample.
-The conversion error therefore moves with the bit pattern by more than the
-loop's own residue allows, and the two conversion rows stay open until that
-cause is found (see the design failure notes).
+The rows below come from the schematic (no layout is drawn yet) and from the
+sign-off run of 2026-12-22 (`.ci/run` in a fresh clone with an empty HOME,
+which runs `signoff run signoff/neptic.toml`). Every conversion run starts
+from a supply ramp, makes its first START 20 us after the ramp, and printed
+no flip of the comparator.
 
 | row | limit | value | corner | from | status |
 |---|---|---|---|---|---|
-| conv128_mid | <= 2 LSB12 | 2.28 (codes -29598, +29535, +5) | tt | schematic, whole circuit with its logic | missed, pending |
-| conv32_mid | <= 1.5 LSB8 | 0.97, 0.00, 1.94 | tt, ss_cold, ff_hot | schematic, whole circuit with its logic | missed at ff_hot, pending |
-| conv32_mid_mc | <= 1.5 LSB8 | 0.00 to 1.29 | tt, 10 mismatch samples | schematic | met |
-| settle | <= 0.025 % | 0.00020, 0.00021, 0.00025 | tt, ss_cold, ff_hot | schematic (the row asks for the extracted core) | met on the schematic |
-| ota_pm | >= 60 deg | 89.7, 91.9, 89.3 | tt, ss_cold, ff_hot | schematic | met on the schematic |
-| cmfb_pm | >= 45 deg | 86.1, 86.1, 86.5 | tt, ss_cold, ff_hot | schematic | met on the schematic |
-| bias_start | <= 1 % | 0.00015, 0.00014, 0.00010 | tt, ss_cold, ff_hot | schematic | met |
+| conv128_mid | <= 2 LSB12 | 0.00 (codes -29487, +29487, 0) | tt | schematic, whole circuit with its logic | met |
+| conv32_mid | <= 1.5 LSB8 | 0.00, 0.00, 0.00 (codes -29458, +29458, 0 at each) | tt, ss_cold, ff_hot | schematic, whole circuit with its logic | met |
+| conv32_mid_mc | <= 1.5 LSB8 | 0.00 to 0.65 | tt, 10 mismatch samples | schematic, whole circuit with its logic | met |
+| conv128_flips, conv32_flips, conv32_flips_mc (the project's rows) | 0 strobes | 0 in every run | tt; tt, ss_cold, ff_hot; 10 samples | schematic | met |
+| settle | <= 0.025 % | 0.00018, 0.00083, 0.00048 | tt, ss_cold, ff_hot | schematic (the row asks for the extracted core) | met on the schematic |
+| ota_pm | >= 60 deg | 89.6, 90.9, 89.6 | tt, ss_cold, ff_hot | schematic | met on the schematic |
+| cmfb_pm | >= 45 deg | 86.1, 85.7, 86.7 | tt, ss_cold, ff_hot | schematic | met on the schematic |
+| bias_start | <= 1 % | 0.00020, 0.00014, 0.00017 | tt, ss_cold, ff_hot | schematic | met |
 | logic_bench | 0 failures | 0 | one run | logic in Icarus around a difference-equation model of the loop | met |
 | logic_reset | 0 unknown bits | 0 | one run | logic in Icarus | met |
-| power | <= 180 uW | analog share 69.2 uW (logic share not yet available) | tt | schematic | pending |
+| power | <= 180 uW | analog share 71.4 uW (logic share not yet available) | tt | schematic | pending |
 | model_inl, model_sndr, agree | | not built | | | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | | not built | | | pending |
-| model_sndr_stretch (stretch) | >= 74 dB | not built; 73.9 dB from the numpy model with no noise | tt | model | printed only |
+| model_sndr_stretch (stretch) | >= 74 dB | not built; 74.0 dB from the numpy model with no noise | tt | model | printed only |
 
-Block figures (no locked row), at tt, ss_cold and ff_hot:
+Without mismatch the circuit is symmetric and the loop is odd-symmetric, so
+the midscale code is exactly 0 and the midscale error exactly 0 at every
+corner. With no held bit A2 is always even, so a 32-cycle code moves in steps
+of 165.5 (0.65 LSB8); the mismatch samples give 0, 0.32 or 0.65 LSB8.
+
+Block figures without a locked row come from `signoff sim` runs of the named
+bench on the schematic on 2026-12-22, except those marked (2026-12-21), whose
+cells have not changed since the `make blocks` run of that day.
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
-| noise-coupling gain g, capacitors A and B (`adder_g`) | 1.004, 1.009 | 1.005, 1.007 | 1.003, 0.995 to 1.005 | 0.98 to 1.02 |
-| weight of the v[n-1] branch / of the x branch (`adder_g`) | 1.000 / 2.515 | 1.000 / 2.481 | 1.000 / 2.551 | 1 / 2.5 |
-| buffer gain g_buf (`ncbuf`) | 0.9996 | 0.9995 | 0.9994 | 0.997 to 1.003 |
-| switch Ron, 0 to 1.3 V (`tg`) | 1.0 kOhm | 3.4 kOhm | 0.7 kOhm | <= 5 kOhm |
-| reset residue on Ci (`resid`) | 0.00004 mV | 0.008 mV | 0.0005 mV | <= 0.8 mV |
-| comparator decision, 1 mV (`comp`) | 0.8 ns | 1.4 ns | 0.8 ns | <= 20 ns |
+| noise-coupling gain g, capacitors A and B, ideal phases (`adder_g`, 2026-12-21) | 1.004, 1.009 | 1.005, 1.007 | 1.003, 0.995 to 1.005 | 0.98 to 1.02 |
+| weight of the v[n-1] branch / of the x branch (`adder_g`, 2026-12-21) | 1.000 / 2.515 | 1.000 / 2.481 | 1.000 / 2.551 | 1 / 2.5 |
+| buffer gain g_buf (`ncbuf`, 2026-12-21) | 0.9996 | 0.9995 | 0.9994 | 0.997 to 1.003 |
+| switch Ron, 0 to 1.3 V, one size (`tg`, 2026-12-21) | 1.0 kOhm | 3.4 kOhm | 0.7 kOhm | <= 5 kOhm |
+| comparator decision, 1 mV (`comp`, 2026-12-21) | 0.8 ns | 1.4 ns | 0.8 ns | <= 20 ns |
+| reset residue on Ci (`resid`) | 0.00002 mV | 0.007 mV | 0.0003 mV | <= 0.8 mV |
 | non-overlap gap (`clkgen`) | 10.6 ns | 16.9 ns | 8.2 ns | 5 to 30 ns |
-| strobe lead before P1 ends (`clkgen`) | 39.5 ns | 49.9 ns | 33.6 ns | >= 25 ns |
+| strobe lead before P1 ends (`clkgen`) | 40.5 ns | 51.4 ns | 34.3 ns | >= 25 ns |
+| strobe length (`clkgen`) | 7.3 ns | 10.3 ns | 6.0 ns | |
+| strobe end before the series switch opens (`clkgen`) | 33.6 ns | 41.9 ns | 28.6 ns | >= 1 ns |
+| P2 fall before PA rise (`clkgen`) | 0.56 ns | 0.97 ns | 0.44 ns | > 0 |
+| v[n-1] branch off through the first cycle (`clkgen`, first_cycle_ok) | 1 | 1 | 1 | 1 |
+| VCMI / VCMO error 20 us after a 10 us ramp (`bias_start`) | 0.014 / 0.009 % | 0.031 / 0.019 % | 0.011 / 0.007 % | <= 0.1 % |
+| noise-coupling gain fitted to the gate voltages, g_fit (conv32; conv128 at tt) | 1.014 (1.009) | 1.007 | 1.026 | 0.98 to 1.02 |
+| fit residual of the loop equation, fit_rms_mv (conv32) | 0.46 mV | 0.57 mV | 0.72 mV | |
+| OTA output common mode at the first strobe, cm_start_mv (conv32; conv128 at tt) | 1.8 (1.6) mV | 3.0 mV | 7.5 mV | <= 5 mV |
 
-Loop figures from the model (`tests/test_model.py`, g = 1): largest residue
-1.56 LSB12 at 128 cycles, 1.37 LSB8 at 32, SQNR 73.9 dB at -1 dBFS.
+The three figures above come from the sign-off run's conversion benches. On
+the ten mismatch samples g_fit reads 1.007 to 1.019, fit_rms_mv 0.5 to 4.0 mV
+and cm_start_mv up to 14.7 mV.
+
+Loop figures from the model (`tests/test_model.py`, g = 1, no held bit):
+largest residue 1.56 LSB12 at 128 cycles, 1.37 LSB8 at 32, SQNR 74.0 dB at
+-1 dBFS.
 
 ## Use
 
@@ -83,7 +97,14 @@ means that everything that failed is listed in `signoff/pending`.
 
 ## Status
 
-The whole circuit converts on transistors at every corner, with codes within a few LSB of the ideal line, but the midscale error at 128 cycles (2.28 LSB12 at tt) and at 32 cycles at ff_hot (1.94 LSB8) misses its row. The rows still open are listed, with their reasons, in `signoff/pending`: the two conversion rows, the behavioural model and its rows, the logic's OpenROAD flow and the logic share of power, the drawn integrator core, the datasheet, and the faults that wait for those parts.
+The whole circuit converts on transistors at every corner, and the 128-cycle
+and 32-cycle conversion rows are met on the schematic. Still open, with their
+reasons in `signoff/pending`: the behavioural model and its rows, the logic's
+OpenROAD flow and the logic share of power, the drawn integrator core, the
+datasheet, the crossings, the faults that wait for those parts, and some
+findings of the review of the first cut (the noise-coupling gain fitted in
+the whole circuit at ff_hot, the output common mode at the first strobe, the
+switch sizes and the block benches' neighbours).
 
 ## Design
 
@@ -153,7 +174,7 @@ and VCMO.
 | phase | high | use |
 |---|---|---|
 | PA | CLK high, once P2 has fallen | adder inputs, capture of the error through `ncbuf` |
-| PC | 6 to 10 ns from the falling CLK edge, not in reset | comparator strobe, over 28 to 42 ns before P1 falls |
+| PC | 6 to 10 ns from the falling CLK edge, not in reset | comparator strobe, which ends 28 to 42 ns before the series switch opens |
 | P1, P1D | after P2D falls plus a gap, until about 40 ns after the falling CLK edge | Cs samples the input (top plate on P1, bottom plate on P1D) |
 | P2, P2D | after P1D falls plus a gap, until the rising CLK edge | integration, DAC on P2D |
 
@@ -164,29 +185,35 @@ and VCMO.
 | `cells/*.sch` | leaf cells in xschem: tg, intcap, ota, adder, ncbuf, comp, clkgen, bias |
 | `spice/` | hand-written levels above: integrator, modulator, neptic |
 | `rtl/neptic_ctrl.sv` | conversion control and decimation |
-| `benches/` | ngspice testbenches, the conversion error measurement, and the logic's self-checking bench and reset test in Icarus (`benches/logic/`) |
+| `benches/` | ngspice testbenches, the conversion error and strobe measurements (`conversion_error.py`, `strobes.py`, `conversion_figures.py`), and the logic's self-checking bench and reset test in Icarus (`benches/logic/`) |
 | `model/loop.py` | difference-equation model of the loop and its decimation |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review and design failure notes |
-| `tests/` | unit tests of the model and the measurement, and the planted faults (`tests/faults/`) |
+| `tests/` | unit tests of the model and the measurements, and the planted faults (`tests/faults/`) |
 
 ## CPU time of the benches
 
-Measured in the sign-off run of 2026-12-21 on an 8-core machine, with up to
-eight simulations at once (one thread each). A run alone takes a quarter to
-a third less (the power bench took 113 s alone against 148 s in the sign-off
-run). The whole sign-off took 32 minutes of wall time and about 165
-core-minutes.
+Measured in the sign-off run of 2026-12-22 (`.ci/run` in a fresh clone) on
+an 8-core machine, one thread a simulation, with up to eight of its own
+simulations at once and, for part of the run, two more simulations of the
+same size from outside it. The whole of `.ci/run` took 38 minutes of wall
+time and 188 core-minutes (user time of all its processes). The times a run
+are wall times of each simulation in that run; alone, a 32-cycle run took
+9.4 minutes (ss_cold) and a 128-cycle run 35.5 minutes (tt).
 
-| bench | runs | CPU time a run | budget a run |
+| bench | runs | time a run | budget a run |
 |---|---|---|---|
-| conv128 (411 us of the whole circuit) | 1 (tt) | 29 min | 20 min |
-| conv32 (123 us of the whole circuit) | 3 corners and 10 mismatch samples | 9 to 11 min | 5 min |
-| power (34 us of the whole circuit) | 1 (tt) | 2.5 min | 3 min |
-| settle, ota_pm, cmfb_pm, bias_start | 3 corners each | 0 to 3 s | 1 min |
+| conv128 (431 us of the whole circuit from a supply ramp) | 1 (tt) | 38 min | 20 min |
+| conv32 (143 us of the whole circuit from a supply ramp) | 3 corners and 10 mismatch samples | 13 min | 5 min |
+| power (34 us of the whole circuit) | 1 (tt) | 3.3 min | 3 min |
+| settle, ota_pm, cmfb_pm, bias_start | 3 corners each | under 10 s | 1 min |
 | logic (Icarus) | 1 | under 1 s | 5 min |
-| planted faults (bias_start at 3 corners, logic) | 2 | under 2 s | |
+| planted faults (bias_start at 3 corners, logic) | 2 | 2 s | |
 
-The whole-circuit benches run over their budgets. About half the transistors
-are in the kit standard cells of the clock generator, and each clock edge
-costs the solver some 20 time points.
+The whole-circuit benches run over their budgets. The clock edges dominate:
+a conversion cycle costs about 700 time points, three quarters of them in the
+80 ns around the two clock edges, where the kit cells of the clock generator
+switch. The conversion benches run at reltol = 1e-4 with ngspice's usual
+step control, which costs the same as the default reltol with the tighter
+step control that ngspice sets for XSPICE devices.
+
