@@ -2,7 +2,8 @@
 xdut vdd 0 vrefp inp inn clkp rstnp startp fastp
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy busy ovr neptic
 
-* supply ramps from 0 V, as at power-up; the operating point is then the unpowered circuit
+* supply ramps from 0 V, as at power-up, so the transient starts from the unpowered circuit;
+* the dc value serves only to scale the codes below
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vref vrefs 0 {vref}
 rref vrefs vrefp 10

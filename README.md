@@ -98,7 +98,8 @@ means that everything that failed is listed in `signoff/pending`.
 ## Status
 
 The whole circuit converts on transistors at every corner, and the 128-cycle
-and 32-cycle conversion rows are met on the schematic. Still open, with their
+and 32-cycle conversion rows are met on the schematic. The last sign-off run
+ended SIGNOFF OPEN: everything that failed is on the pending list. Still open, with their
 reasons in `signoff/pending`: the behavioural model and its rows, the logic's
 OpenROAD flow and the logic share of power, the drawn integrator core, the
 datasheet, the crossings, the faults that wait for those parts, and some
