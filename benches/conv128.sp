@@ -7,5 +7,6 @@ neptic: three 128-cycle conversions at -90 %, +90 % and 0 of full scale
 .include $ROOT/spice/modulator.sp
 .include $ROOT/spice/neptic.sp
 .model neptic_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/neptic_ctrl.vvp"]
+.include $ROOT/benches/harness.inc
 .include $ROOT/benches/conversion.inc
 .end

@@ -1,34 +1,12 @@
 * three conversions at -90 %, +90 % and 0 of full scale, each after a channel switch
-xdut vdd 0 vrefp inp inn clkp rstnp startp fastp
-+ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy busy ovr neptic
-
-* supply ramps from 0 V, as at power-up, so the transient starts from the unpowered circuit;
-* the dc value serves only to scale the codes below
-vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-vref vrefs 0 {vref}
-rref vrefs vrefp 10
-cref vrefp 0 100n
 
 * inputs change 1 us before each start, as after a channel switch
 vinp inps 0 pwl(0 {cm} {t1-1u} {cm} {t1-1u+e} {cm-0.45*fs} {t2-1u} {cm-0.45*fs} {t2-1u+e} {cm+0.45*fs}
 + {t3-1u} {cm+0.45*fs} {t3-1u+e} {cm})
 vinn inns 0 pwl(0 {cm} {t1-1u} {cm} {t1-1u+e} {cm+0.45*fs} {t2-1u} {cm+0.45*fs} {t2-1u+e} {cm-0.45*fs}
 + {t3-1u} {cm-0.45*fs} {t3-1u+e} {cm})
-rinp inps inp 1k
-rinn inns inn 1k
-cinp inp 0 2p
-cinn inn 0 2p
-
-* clock and logic inputs
-vclk clks 0 pulse(0 {vdd} 0 e e {tc/2-e} tc)
-rclk clks clkp 100
-vrst rsts 0 pwl(0 0 {tramp+2u} 0 {tramp+2u+e} {vdd})
-rrst rsts rstnp 100
 vstart starts 0 pwl(0 0 {t1} 0 {t1+e} {vdd} {t1+1u} {vdd} {t1+1u+e} 0
 + {t2} 0 {t2+e} {vdd} {t2+1u} {vdd} {t2+1u+e} 0 {t3} 0 {t3+e} {vdd} {t3+1u} {vdd} {t3+1u+e} 0)
-rstart starts startp 100
-vfast fasts 0 {fast*vdd}
-rfast fasts fastp 100
 
 .tran 2n {tend} 0 5n
 
