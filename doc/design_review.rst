@@ -190,7 +190,7 @@ from the schematic.
        ``flips``, counted from the saved comparator nodes
        (``benches/strobes.py``, ``tests/test_strobes.py``); ``fit_rms_mv``
        printed for the loop as a whole; the codes at ten times tighter
-       reltol in ``doc/solver_record.rst``
+       reltol in "Solver tolerance of the conversion runs"
    * - FC2
      - The operating point fell back to a transient and the OTA outputs
        started near a rail, recovering at about 30 mV a cycle.
