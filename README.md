@@ -39,7 +39,7 @@ no flip of the comparator.
 | bias_start | <= 1 % | 0.00020, 0.00014, 0.00017 | tt, ss_cold, ff_hot | schematic | met |
 | logic_bench | 0 failures | 0 | one run | logic in Icarus around a difference-equation model of the loop | met |
 | logic_reset | 0 unknown bits | 0 | one run | logic in Icarus | met |
-| power | <= 180 uW | analog share 71.4 uW (logic share not yet available) | tt | schematic | pending |
+| power | <= 180 uW | analog share 71.7 uW (logic share not yet available) | tt | schematic | pending |
 | model_inl, model_sndr, agree | | not built | | | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | | not built | | | pending |
 | model_sndr_stretch (stretch) | >= 74 dB | not built; 74.0 dB from the numpy model with no noise | tt | model | printed only |
@@ -196,20 +196,20 @@ and VCMO.
 
 Measured in the sign-off run of 2026-12-22 (`.ci/run` in a fresh clone) on
 an 8-core machine, one thread a simulation, with up to eight of its own
-simulations at once and, for part of the run, two more simulations of the
-same size from outside it. The whole of `.ci/run` took 38 minutes of wall
-time and 188 core-minutes (user time of all its processes). The times a run
-are wall times of each simulation in that run; alone, a 32-cycle run took
-9.4 minutes (ss_cold) and a 128-cycle run 35.5 minutes (tt).
+simulations at once and, for its first 28 minutes, one more simulation from
+outside it. The whole of `.ci/run` took 33 minutes of wall time and 166
+core-minutes (user time of all its processes). The times a run are wall
+times of each simulation in that run; a 32-cycle run alone took 9.4 minutes
+(ss_cold).
 
 | bench | runs | time a run | budget a run |
 |---|---|---|---|
-| conv128 (431 us of the whole circuit from a supply ramp) | 1 (tt) | 38 min | 20 min |
-| conv32 (143 us of the whole circuit from a supply ramp) | 3 corners and 10 mismatch samples | 13 min | 5 min |
-| power (34 us of the whole circuit) | 1 (tt) | 3.3 min | 3 min |
+| conv128 (431 us of the whole circuit from a supply ramp) | 1 (tt) | 32.5 min | 20 min |
+| conv32 (143 us of the whole circuit from a supply ramp) | 3 corners and 10 mismatch samples | 10.5 to 11.6 min | 5 min |
+| power (54 us of the whole circuit from a supply ramp) | 1 (tt) | 4.0 min | 3 min |
 | settle, ota_pm, cmfb_pm, bias_start | 3 corners each | under 10 s | 1 min |
 | logic (Icarus) | 1 | under 1 s | 5 min |
-| planted faults (bias_start at 3 corners, logic) | 2 | 2 s | |
+| planted faults (bias_start at 3 corners, logic) | 2 | 1 s | |
 
 The whole-circuit benches run over their budgets. The clock edges dominate:
 a conversion cycle costs about 700 time points, three quarters of them in the
@@ -217,4 +217,3 @@ a conversion cycle costs about 700 time points, three quarters of them in the
 switch. The conversion benches run at reltol = 1e-4 with ngspice's usual
 step control, which costs the same as the default reltol with the tighter
 step control that ngspice sets for XSPICE devices.
-
