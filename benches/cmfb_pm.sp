@@ -74,10 +74,10 @@ icmn 0 an dc 0 ac 0
 * network side
 xcap vdd 0 inp inn vref vcmi sump sumn bp bn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
 
-* the cmfb node and the output common mode have no dc path: they start from their references through
-* switches that open at 20 ns;
-* for the operating point each capacitor-only node is held by the transient's charge on its capacitor
-* (ci, or the cmfb sense capacitors) through a fixture that is a short at dc and open in ac
+* the cmfb node and the output common mode have no dc path: they start from their references
+* through switches that open at 20 ns. for the operating point each capacitor-only node is held
+* by the transient's charge on its capacitor (ci, or the cmfb sense capacitors) through a fixture
+* that is a short at dc and open in ac
 .model swfix sw(vt=0.5 vh=0.1 ron=1 roff=1e18)
 vhold hold 0 dc 1 pwl(0 0 1u 0)
 vboth both 0 dc 1 pwl(0 1 20n 1 21n 0)
