@@ -2,12 +2,17 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := tg intcap ota adder ncbuf comp clkgen bias
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := ota intcap
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-.PHONY: all netlists logic unit convert blocks test clean
+.PHONY: all netlists layout logic unit convert blocks crossings test clean
 
-all: netlists logic
+all: netlists layout logic
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 logic: build/neptic_ctrl.vvp
 
@@ -20,6 +25,12 @@ build/%.spice: cells/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  --netlist_path build -N $*.spice $<
+	@test -s $@
+
+# each script draws its cell and writes CELL.gds into the folder it runs in
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@
 
 unit:
@@ -35,6 +46,10 @@ blocks: all
 	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/neptic.toml $$bench --corner $$corner --out build/blocks/$$bench.$$corner || exit 1; \
 	done; done
+
+# block benches at the corners beyond the sign-off's; writes doc/crossings.rst
+crossings: all
+	python3 tools/crossings.py
 
 # everything CI runs: build, unit tests, then sign-off of every configuration
 test: all unit

@@ -18,38 +18,38 @@ rsell sells sell 100
 x1 vdd 0 clk v rstl sell pa pab pc p1 p1b p1d p1db p2 p2b dp dpb dn dnb cv1 cv1b cv0 cv0b rst rstb
 + sa sab ca cab za zab sb sbb cb cbb zb zbb clkgen
 
-* gate and wiring load on every output
-cl1 pa 0 20f
-cl2 pab 0 20f
-cl3 pc 0 20f
-cl4 p1 0 20f
-cl5 p1d 0 20f
-cl6 p1db 0 20f
-cl7 p2 0 20f
-cl8 p2b 0 20f
-cl9 dp 0 20f
-cl10 dpb 0 20f
-cl11 dn 0 20f
-cl12 dnb 0 20f
-cl13 cv1 0 20f
-cl14 cv1b 0 20f
-cl15 cv0 0 20f
-cl16 cv0b 0 20f
-cl17 rst 0 20f
-cl18 rstb 0 20f
-cl19 sa 0 20f
-cl20 sab 0 20f
-cl21 ca 0 20f
-cl22 cab 0 20f
-cl23 za 0 20f
-cl24 zab 0 20f
-cl25 sb 0 20f
-cl26 sbb 0 20f
-cl27 cb 0 20f
-cl28 cbb 0 20f
-cl29 zb 0 20f
-cl30 zbb 0 20f
-cl31 p1b 0 20f
+* load on every output: the gate area of the switches it drives, estimated, and the wire-load estimate of the modulator level
+cl1 pa 0 45f
+cl2 pab 0 45f
+cl3 pc 0 30f
+cl4 p1 0 70f
+cl5 p1d 0 45f
+cl6 p1db 0 45f
+cl7 p2 0 80f
+cl8 p2b 0 70f
+cl9 dp 0 45f
+cl10 dpb 0 45f
+cl11 dn 0 45f
+cl12 dnb 0 45f
+cl13 cv1 0 35f
+cl14 cv1b 0 35f
+cl15 cv0 0 35f
+cl16 cv0b 0 35f
+cl17 rst 0 60f
+cl18 rstb 0 60f
+cl19 sa 0 40f
+cl20 sab 0 40f
+cl21 ca 0 40f
+cl22 cab 0 40f
+cl23 za 0 35f
+cl24 zab 0 35f
+cl25 sb 0 40f
+cl26 sbb 0 40f
+cl27 cb 0 40f
+cl28 cbb 0 40f
+cl29 zb 0 35f
+cl30 zbb 0 35f
+cl31 p1b 0 70f
 
 * a coarse step needs tight tolerances: at the defaults the edges blur and the flip-flops race through at ff_hot
 .option trtol=1 reltol=1e-4
@@ -83,23 +83,29 @@ let p1d_lag_ns = 1e9 * lag1
 let p2d_lag_ns = 1e9 * lag2
 echo "p1d_lag_ns = $&p1d_lag_ns"
 echo "p2d_lag_ns = $&p2d_lag_ns"
-meas tran pcd trig v(pa) val=$&vh fall=1 td=3.95u targ v(pc) val=$&vh rise=1 td=3.95u
-let pc_after_pa_ns = 1e9 * pcd
-echo "pc_after_pa_ns = $&pc_after_pa_ns"
+let capture = v(ca) + v(cb)
+meas tran pcd1 trig capture val=$&vh fall=1 td=3.95u targ v(pc) val=$&vl rise=1 td=3.95u
+meas tran pcd2 trig capture val=$&vh fall=1 td=4.95u targ v(pc) val=$&vl rise=1 td=4.95u
+let pc_after_capture_ns = 1e9 * min(pcd1, pcd2)
+echo "pc_after_capture_ns = $&pc_after_capture_ns"
 meas tran sw1 trig v(pc) val=$&vh rise=1 td=3.95u targ v(pc) val=$&vh fall=1 td=3.95u
 meas tran sw2 trig v(pc) val=$&vh rise=1 td=4.95u targ v(pc) val=$&vh fall=1 td=4.95u
 let strobe_ns = 1e9 * min(sw1, sw2)
 echo "strobe_ns = $&strobe_ns"
 
-* the strobe ends before the series capacitor lets the gate go, and pa rises after p2 falls
+* the strobe ends before the series capacitor lets the gate go, which happens before pa falls,
+* and pa rises after p2 falls
 let pc_margin = 1
 let pa_margin = 1
+let sa_margin = 1
 let series = v(sa) + v(sb)
 foreach k 3.95e-6 4.95e-6
   meas tran tpc when v(pc)=$&vh fall=1 td=$k
   meas tran ts when series=$&vh fall=1 td=$k
+  meas tran tpaf when v(pa)=$&vh fall=1 td=$k
   let pc_margin = min(pc_margin, ts - tpc)
-  unlet tpc ts
+  let sa_margin = min(sa_margin, tpaf - ts)
+  unlet tpc ts tpaf
 end
 foreach k 3.45e-6 4.45e-6 5.45e-6
   meas tran tp2 when v(p2)=$&vh fall=1 td=$k
@@ -110,6 +116,8 @@ end
 let pc_before_s_ns = 1e9 * pc_margin
 let p2_before_pa_ns = 1e9 * pa_margin
 echo "pc_before_s_ns = $&pc_before_s_ns"
+let s_before_pa_ns = 1e9 * sa_margin
+echo "s_before_pa_ns = $&s_before_pa_ns"
 echo "p2_before_pa_ns = $&p2_before_pa_ns"
 
 * no bit enters the adder in the first cycle after the reset (3.5 to 4.5 us); the next cycle switches cv0
@@ -205,9 +213,15 @@ foreach k 2750 3250 3750 4250 4750 5250
   let logic_ok = logic_ok * want
 end
 echo "logic_ok = $&logic_ok"
-* the strobe is high just after the falling clk edge and over well before p1 falls, and absent in reset
-let pc_ok = (v(pc)[4006] gt $half) * (v(pc)[5006] gt $half) * (v(pc)[4030] lt $half) * (v(pc)[5030] lt $half)
-let pc_ok = pc_ok * (v(pc)[3006] lt $half) * (v(pc)[2006] gt $half)
+* the strobe follows the falling clk edge and is over well before p1 falls, and is absent in reset
+meas tran pc_on1 max v(pc) from=4.0u to=4.025u
+meas tran pc_on2 max v(pc) from=5.0u to=5.025u
+meas tran pc_on0 max v(pc) from=2.0u to=2.025u
+meas tran pc_off1 max v(pc) from=4.025u to=4.99u
+meas tran pc_off2 max v(pc) from=5.025u to=5.5u
+meas tran pc_reset max v(pc) from=2.99u to=3.99u
+let pc_ok = (pc_on1 gt $half) * (pc_on2 gt $half) * (pc_on0 gt $half)
+let pc_ok = pc_ok * (pc_off1 lt $half) * (pc_off2 lt $half) * (pc_reset lt $half)
 echo "pc_ok = $&pc_ok"
 .endc
 .end

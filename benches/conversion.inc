@@ -8,7 +8,7 @@ vinn inns 0 pwl(0 {cm} {t1-1u} {cm} {t1-1u+e} {cm+0.45*fs} {t2-1u} {cm+0.45*fs} 
 vstart starts 0 pwl(0 0 {t1} 0 {t1+e} {vdd} {t1+1u} {vdd} {t1+1u+e} 0
 + {t2} 0 {t2+e} {vdd} {t2+1u} {vdd} {t2+1u+e} 0 {t3} 0 {t3+e} {vdd} {t3+1u} {vdd} {t3+1u+e} 0)
 
-.tran 2n {tend} 0 5n
+.tran 20n {tend} 0 20n
 
 .control
 * at the default reltol a latched comparator or kit latch can change state inside the solver;

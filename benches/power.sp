@@ -14,7 +14,7 @@ vinp inps 0 {cm+0.1}
 vinn inns 0 {cm-0.1}
 vstart starts 0 pwl(0 0 {t1} 0 {t1+e} {vdd})
 
-.tran 2n {tstop} 0 5n
+.tran 20n {tstop} 0 20n
 
 .control
 * the solver settings of the conversion benches

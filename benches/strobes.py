@@ -14,6 +14,7 @@ import numpy as np
 
 COLUMNS = ("pc", "oa", "ob", "v", "gp", "gn", "outp", "outn", "inp", "inn", "rst", "vcmo", "vdd")
 LATCH_DELAY = 5e-9
+STROBE_START = 0.1
 MIN_CYCLES = 20
 
 
@@ -147,8 +148,16 @@ def find_conversions(record, strobes):
 
 
 def at_rises(record, strobes, name):
-    level = record["pc"] - record["vdd"] / 2
-    index = np.array([strobe[3] for strobe in strobes])
+    # the comparator kicks its inputs back as soon as its tail turns on, so the loop's values are
+    # read where the strobe passes a tenth of the supply, before the kick
+    level = record["pc"] - STROBE_START * record["vdd"]
+    index = []
+    for strobe in strobes:
+        point = strobe[3]
+        while point > 0 and level[point] >= 0:
+            point -= 1
+        index.append(point)
+    index = np.array(index)
     return values_at(record, record[name], index, crossing_fraction(level, index))
 
 

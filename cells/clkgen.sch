@@ -50,10 +50,10 @@ C {lab_pin.sym} -40 200 0 0 {name=l3 lab=CKB}
 C {lab_pin.sym} 40 200 0 0 {name=l4 lab=CK}
 T {drives the main delay and five gates} -60 250 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 0 400 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -60 380 0 0 {name=l5 lab=CKB}
+C {lab_pin.sym} -60 380 0 0 {name=l5 lab=P1DB}
 C {lab_pin.sym} -60 420 0 0 {name=l6 lab=P2}
 C {lab_pin.sym} 60 400 0 0 {name=l172 lab=PAX}
-T {pa waits for p2 to fall, so the adder's inputs never overlap its reset} -60 450 0 0 0.2 0.2 {}
+T {pa follows p1d: the adder samples u with the integrator and lets go only after the series capacitor has} -60 450 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} -400 1000 0 0 {name=x62 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -440 1000 0 0 {name=l173 lab=PAX}
 C {lab_pin.sym} -360 1000 0 0 {name=l174 lab=PAB}
@@ -61,12 +61,12 @@ C {sky130_stdcells/inv_1.sym} 0 600 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=V
 C {lab_pin.sym} -40 600 0 0 {name=l7 lab=PAB}
 C {lab_pin.sym} 40 600 0 0 {name=l8 lab=PA}
 C {sky130_stdcells/nor3_1.sym} 0 800 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -60 760 0 0 {name=l9 lab=PA}
+C {lab_pin.sym} -60 760 0 0 {name=l9 lab=CKDL}
 C {lab_pin.sym} -60 800 0 0 {name=l10 lab=CK}
 C {lab_pin.sym} -60 840 0 0 {name=l11 lab=DS}
 C {lab_pin.sym} 60 800 0 0 {name=l12 lab=PCX}
-T {strobe of about 10 ns, over long before p1 lets the series capacitor go} -60 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -400 1200 0 0 {name=R6 W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+T {strobe of about 8 ns, from the delayed clk fall (after the capture switch opens) to the end of ds} -60 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -400 1200 0 0 {name=R6 W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -400 1170 0 0 {name=l175 lab=CKB}
 C {lab_pin.sym} -400 1230 0 0 {name=l176 lab=SSR}
 C {lab_pin.sym} -420 1200 0 0 {name=l177 lab=VSS}
@@ -218,28 +218,29 @@ C {sky130_stdcells/inv_1.sym} 1600 1200 0 0 {name=x32 VGND=VSS VNB=VSS VPB=VDD V
 C {lab_pin.sym} 1560 1200 0 0 {name=l91 lab=DNB}
 C {lab_pin.sym} 1640 1200 0 0 {name=l92 lab=DN}
 C {sky130_stdcells/nand3_1.sym} 1600 1400 0 0 {name=x33 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1540 1360 0 0 {name=l93 lab=PA}
+C {lab_pin.sym} 1540 1360 0 0 {name=l93 lab=PAS}
 C {lab_pin.sym} 1540 1400 0 0 {name=l94 lab=V}
 C {lab_pin.sym} 1540 1440 0 0 {name=l184 lab=HOLDB}
 C {lab_pin.sym} 1660 1400 0 0 {name=l95 lab=CV1B}
+T {the v[n-1] branch closes with the capture, as clk falls, so the new bit never reaches the adder while the series capacitor still holds the gate} 1540 1460 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2000 0 0 0 {name=x34 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1960 0 0 0 {name=l96 lab=CV1B}
 C {lab_pin.sym} 2040 0 0 0 {name=l97 lab=CV1}
 C {sky130_stdcells/nand3_1.sym} 2000 200 0 0 {name=x35 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1940 160 0 0 {name=l98 lab=PA}
+C {lab_pin.sym} 1940 160 0 0 {name=l98 lab=PAS}
 C {lab_pin.sym} 1940 200 0 0 {name=l99 lab=VB}
 C {lab_pin.sym} 1940 240 0 0 {name=l185 lab=HOLDB}
 C {sky130_stdcells/dlxtp_1.sym} -400 2000 0 0 {name=x65 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -490 1990 0 0 {name=l186 lab=RSTB}
-C {lab_pin.sym} -490 2010 0 0 {name=l187 lab=PAB}
+C {lab_pin.sym} -490 2010 0 0 {name=l187 lab=P2}
 C {lab_pin.sym} -310 1990 0 0 {name=l188 lab=HOLDB}
-T {open only while pa is low, so holdb covers the whole first cycle after the reset and no bit enters the adder there} -460 2050 0 0 0.2 0.2 {}
+T {open only on p2, so holdb keeps the reset through the whole first cycle after it and no bit enters the adder there} -460 2050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2060 200 0 0 {name=l100 lab=CV0B}
 C {sky130_stdcells/inv_1.sym} 2000 400 0 0 {name=x36 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1960 400 0 0 {name=l101 lab=CV0B}
 C {lab_pin.sym} 2040 400 0 0 {name=l102 lab=CV0}
 C {sky130_stdcells/nor3_1.sym} 2000 600 0 0 {name=x61 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1940 560 0 0 {name=l103 lab=PAB}
+C {lab_pin.sym} 1940 560 0 0 {name=l103 lab=CKB}
 C {lab_pin.sym} 1940 600 0 0 {name=l104 lab=P2D}
 C {lab_pin.sym} 1940 640 0 0 {name=l105 lab=P1}
 C {lab_pin.sym} 2060 600 0 0 {name=l106 lab=GAP}
@@ -273,11 +274,12 @@ C {lab_pin.sym} 2440 200 0 0 {name=l122 lab=RST}
 C {sky130_stdcells/inv_1.sym} 2400 400 0 0 {name=x43 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2360 400 0 0 {name=l123 lab=SEL}
 C {lab_pin.sym} 2440 400 0 0 {name=l124 lab=SELB}
-C {sky130_stdcells/nor2_1.sym} 2400 600 0 0 {name=x44 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2340 580 0 0 {name=l125 lab=PAB}
-C {lab_pin.sym} 2340 620 0 0 {name=l126 lab=P2DG}
+C {sky130_stdcells/nor3_1.sym} 2400 600 0 0 {name=x44 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2340 560 0 0 {name=l125 lab=PAB}
+C {lab_pin.sym} 2340 600 0 0 {name=l192 lab=CKB}
+C {lab_pin.sym} 2340 640 0 0 {name=l126 lab=P2DG}
 C {lab_pin.sym} 2460 600 0 0 {name=l127 lab=PAS}
-T {capture waits for the gap after p2d, when sel and rst have settled, so that the capacitor just filled is never reopened} 2340 650 0 0 0.2 0.2 {}
+T {capture waits for the gap after p2d, when sel and rst have settled, so that the capacitor just filled is never reopened, and ends as clk falls, before the strobe} 2340 650 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_1.sym} 2400 800 0 0 {name=x45 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2340 760 0 0 {name=l128 lab=P1}
 C {lab_pin.sym} 2340 800 0 0 {name=l129 lab=SEL}
@@ -342,3 +344,19 @@ C {capa.sym} 3200 600 0 0 {name=C9 m=1 value=5f footprint=1206 device="wire load
 C {lab_pin.sym} 3200 570 0 0 {name=l170 lab=SD}
 C {lab_pin.sym} 3200 630 0 0 {name=l171 lab=VSS}
 T {wire-load estimate} 3140 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -800 1200 0 0 {name=R7 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -800 1170 0 0 {name=l193 lab=CK}
+C {lab_pin.sym} -800 1230 0 0 {name=l194 lab=CKR}
+C {lab_pin.sym} -820 1200 0 0 {name=l195 lab=VSS}
+T {strobe delay after the capture switch opens, 2 ns with C11} -860 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1400 0 0 {name=C11 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} -800 1370 0 0 {name=l196 lab=CKR}
+C {lab_pin.sym} -800 1430 0 0 {name=l197 lab=VSS}
+T {strobe delay, 0.2 pF} -860 1450 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} -800 1600 0 0 {name=x67 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -840 1600 0 0 {name=l198 lab=CKR}
+C {lab_pin.sym} -760 1600 0 0 {name=l199 lab=CKRN}
+T {squares the rc edge} -860 1650 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} -800 1800 0 0 {name=x68 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -840 1800 0 0 {name=l200 lab=CKRN}
+C {lab_pin.sym} -760 1800 0 0 {name=l201 lab=CKDL}

@@ -24,22 +24,6 @@ C {ipin.sym} -400 580 0 0 {name=p18 lab=DN}
 C {ipin.sym} -400 620 0 0 {name=p19 lab=DNB}
 C {ipin.sym} -400 660 0 0 {name=p20 lab=RST}
 C {ipin.sym} -400 700 0 0 {name=p21 lab=RSTB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CSP model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 170 0 0 {name=l1 lab=TP}
-C {lab_pin.sym} 0 230 0 0 {name=l2 lab=BP}
-T {Cs 0.4 pF, top plate on the summing side} -40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 200 0 0 {name=CSN model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 360 170 0 0 {name=l3 lab=TN}
-C {lab_pin.sym} 360 230 0 0 {name=l4 lab=BN}
-T {Cs 0.4 pF} 320 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=CIP model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 720 170 0 0 {name=l5 lab=SUMN}
-C {lab_pin.sym} 720 230 0 0 {name=l6 lab=OUTP}
-T {Ci 1.0 pF, top plate on the summing node} 680 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 200 0 0 {name=CIN model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1080 170 0 0 {name=l7 lab=SUMP}
-C {lab_pin.sym} 1080 230 0 0 {name=l8 lab=OUTN}
-T {Ci 1.0 pF} 1040 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 200 0 0 {name=MIPN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 170 0 0 {name=l9 lab=BP}
 C {lab_pin.sym} 1420 200 0 1 {name=l10 lab=P1D}
@@ -69,13 +53,13 @@ C {lab_pin.sym} 740 430 0 0 {name=l25 lab=BP}
 C {lab_pin.sym} 700 460 0 1 {name=l26 lab=DP}
 C {lab_pin.sym} 740 490 0 0 {name=l27 lab=VREF}
 C {lab_pin.sym} 740 460 0 0 {name=l28 lab=VSS}
-T {low-Vt tg on VREF, Ron below 5 kOhm at ss_cold} 680 520 0 0 0.2 0.2 {}
+T {low-Vt tg on VREF, 7 kOhm at ss_cold (tg bench), settles the dac packet well within p2} 680 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 460 0 0 {name=MRPP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 490 0 0 {name=l29 lab=VREF}
 C {lab_pin.sym} 1060 460 0 1 {name=l30 lab=DPB}
 C {lab_pin.sym} 1100 430 0 0 {name=l31 lab=BP}
 C {lab_pin.sym} 1100 460 0 0 {name=l32 lab=VDD}
-T {low-Vt tg on VREF, Ron below 5 kOhm at ss_cold} 1040 520 0 0 0.2 0.2 {}
+T {low-Vt tg on VREF, 7 kOhm at ss_cold (tg bench), settles the dac packet well within p2} 1040 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 460 0 0 {name=MRNN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 430 0 0 {name=l33 lab=BN}
 C {lab_pin.sym} 1420 460 0 1 {name=l34 lab=DN}
@@ -148,35 +132,91 @@ C {lab_pin.sym} 1060 980 0 1 {name=l78 lab=RSTB}
 C {lab_pin.sym} 1100 950 0 0 {name=l79 lab=OUTP}
 C {lab_pin.sym} 1100 980 0 0 {name=l80 lab=VDD}
 T {low-Vt tg, as above} 1040 1040 0 0 0.2 0.2 {}
-C {capa.sym} 0 1240 0 0 {name=CWSUMP m=1 value=5f}
-C {lab_pin.sym} 0 1210 0 0 {name=l89 lab=SUMP}
-C {lab_pin.sym} 0 1270 0 0 {name=l90 lab=VSS}
-T {wire-load estimate} -40 1300 0 0 0.2 0.2 {}
-C {capa.sym} 360 1240 0 0 {name=CWSUMN m=1 value=5f}
-C {lab_pin.sym} 360 1210 0 0 {name=l91 lab=SUMN}
-C {lab_pin.sym} 360 1270 0 0 {name=l92 lab=VSS}
-T {wire-load estimate} 320 1300 0 0 0.2 0.2 {}
-C {capa.sym} 720 1240 0 0 {name=CWTP m=1 value=5f}
-C {lab_pin.sym} 720 1210 0 0 {name=l93 lab=TP}
-C {lab_pin.sym} 720 1270 0 0 {name=l94 lab=VSS}
-T {wire-load estimate} 680 1300 0 0 0.2 0.2 {}
-C {capa.sym} 1080 1240 0 0 {name=CWTN m=1 value=5f}
-C {lab_pin.sym} 1080 1210 0 0 {name=l95 lab=TN}
-C {lab_pin.sym} 1080 1270 0 0 {name=l96 lab=VSS}
-T {wire-load estimate} 1040 1300 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1240 0 0 {name=CWBP m=1 value=10f}
-C {lab_pin.sym} 1440 1210 0 0 {name=l97 lab=BP}
-C {lab_pin.sym} 1440 1270 0 0 {name=l98 lab=VSS}
-T {wire-load estimate} 1400 1300 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1240 0 0 {name=CWBN m=1 value=10f}
-C {lab_pin.sym} 1800 1210 0 0 {name=l99 lab=BN}
-C {lab_pin.sym} 1800 1270 0 0 {name=l100 lab=VSS}
-T {wire-load estimate} 1760 1300 0 0 0.2 0.2 {}
-C {capa.sym} 0 1500 0 0 {name=CWOUTP m=1 value=10f}
-C {lab_pin.sym} 0 1470 0 0 {name=l101 lab=OUTP}
-C {lab_pin.sym} 0 1530 0 0 {name=l102 lab=VSS}
-T {wire-load estimate} -40 1560 0 0 0.2 0.2 {}
-C {capa.sym} 360 1500 0 0 {name=CWOUTN m=1 value=10f}
-C {lab_pin.sym} 360 1470 0 0 {name=l103 lab=OUTN}
-C {lab_pin.sym} 360 1530 0 0 {name=l104 lab=VSS}
-T {wire-load estimate} 320 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1240 0 0 {name=CSP1 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1210 0 0 {name=l105 lab=TP}
+C {lab_pin.sym} 0 1270 0 0 {name=l106 lab=BP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1240 0 0 {name=CSP2 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 120 1210 0 0 {name=l107 lab=TP}
+C {lab_pin.sym} 120 1270 0 0 {name=l108 lab=BP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1240 0 0 {name=CSP3 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 1210 0 0 {name=l109 lab=TP}
+C {lab_pin.sym} 240 1270 0 0 {name=l110 lab=BP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1240 0 0 {name=CSP4 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 1210 0 0 {name=l111 lab=TP}
+C {lab_pin.sym} 360 1270 0 0 {name=l112 lab=BP}
+T {Cs as 4 units of 0.1 pF, top plate on the summing side. Cs and Ci share one unit size, so Cs/Ci is 0.4 exactly} -40 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1240 0 0 {name=CSN1 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1210 0 0 {name=l113 lab=TN}
+C {lab_pin.sym} 1600 1270 0 0 {name=l114 lab=BN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1240 0 0 {name=CSN2 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1720 1210 0 0 {name=l115 lab=TN}
+C {lab_pin.sym} 1720 1270 0 0 {name=l116 lab=BN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1240 0 0 {name=CSN3 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1840 1210 0 0 {name=l117 lab=TN}
+C {lab_pin.sym} 1840 1270 0 0 {name=l118 lab=BN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 1240 0 0 {name=CSN4 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1960 1210 0 0 {name=l119 lab=TN}
+C {lab_pin.sym} 1960 1270 0 0 {name=l120 lab=BN}
+T {Cs, as above} 1560 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CIP1 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 0 {name=l121 lab=SUMN}
+C {lab_pin.sym} 0 1530 0 0 {name=l122 lab=OUTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1500 0 0 {name=CIP2 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 120 1470 0 0 {name=l123 lab=SUMN}
+C {lab_pin.sym} 120 1530 0 0 {name=l124 lab=OUTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1500 0 0 {name=CIP3 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 1470 0 0 {name=l125 lab=SUMN}
+C {lab_pin.sym} 240 1530 0 0 {name=l126 lab=OUTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1500 0 0 {name=CIP4 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 1470 0 0 {name=l127 lab=SUMN}
+C {lab_pin.sym} 360 1530 0 0 {name=l128 lab=OUTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1500 0 0 {name=CIP5 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 1470 0 0 {name=l129 lab=SUMN}
+C {lab_pin.sym} 480 1530 0 0 {name=l130 lab=OUTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=CIP6 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1470 0 0 {name=l131 lab=SUMN}
+C {lab_pin.sym} 600 1530 0 0 {name=l132 lab=OUTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1500 0 0 {name=CIP7 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 1470 0 0 {name=l133 lab=SUMN}
+C {lab_pin.sym} 720 1530 0 0 {name=l134 lab=OUTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1500 0 0 {name=CIP8 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 1470 0 0 {name=l135 lab=SUMN}
+C {lab_pin.sym} 840 1530 0 0 {name=l136 lab=OUTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1500 0 0 {name=CIP9 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 1470 0 0 {name=l137 lab=SUMN}
+C {lab_pin.sym} 960 1530 0 0 {name=l138 lab=OUTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1500 0 0 {name=CIP10 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1080 1470 0 0 {name=l139 lab=SUMN}
+C {lab_pin.sym} 1080 1530 0 0 {name=l140 lab=OUTP}
+T {Ci as 10 units of 0.1 pF, top plate on the summing node} -40 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=CIN1 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1730 0 0 {name=l141 lab=SUMP}
+C {lab_pin.sym} 0 1790 0 0 {name=l142 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1760 0 0 {name=CIN2 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 120 1730 0 0 {name=l143 lab=SUMP}
+C {lab_pin.sym} 120 1790 0 0 {name=l144 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1760 0 0 {name=CIN3 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 1730 0 0 {name=l145 lab=SUMP}
+C {lab_pin.sym} 240 1790 0 0 {name=l146 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1760 0 0 {name=CIN4 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 1730 0 0 {name=l147 lab=SUMP}
+C {lab_pin.sym} 360 1790 0 0 {name=l148 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1760 0 0 {name=CIN5 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 1730 0 0 {name=l149 lab=SUMP}
+C {lab_pin.sym} 480 1790 0 0 {name=l150 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1760 0 0 {name=CIN6 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1730 0 0 {name=l151 lab=SUMP}
+C {lab_pin.sym} 600 1790 0 0 {name=l152 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1760 0 0 {name=CIN7 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 1730 0 0 {name=l153 lab=SUMP}
+C {lab_pin.sym} 720 1790 0 0 {name=l154 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1760 0 0 {name=CIN8 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 1730 0 0 {name=l155 lab=SUMP}
+C {lab_pin.sym} 840 1790 0 0 {name=l156 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1760 0 0 {name=CIN9 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 1730 0 0 {name=l157 lab=SUMP}
+C {lab_pin.sym} 960 1790 0 0 {name=l158 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1760 0 0 {name=CIN10 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1080 1730 0 0 {name=l159 lab=SUMP}
+C {lab_pin.sym} 1080 1790 0 0 {name=l160 lab=OUTN}
+T {Ci, as above} -40 1820 0 0 0.2 0.2 {}

@@ -52,13 +52,13 @@ C {lab_pin.sym} 1780 200 0 1 {name=l22 lab=VCP}
 C {lab_pin.sym} 1820 170 0 0 {name=l23 lab=PCB}
 C {lab_pin.sym} 1820 200 0 0 {name=l24 lab=VDD}
 T {pmos cascode, wide for a small saturation voltage} 1760 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=M1 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=M1 L=0.5 W=4 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l25 lab=FA}
 C {lab_pin.sym} -20 460 0 1 {name=l26 lab=INP}
 C {lab_pin.sym} 20 430 0 0 {name=l27 lab=TAIL}
 C {lab_pin.sym} 20 460 0 0 {name=l28 lab=TAIL}
-T {input pair, low-Vt and weak inversion for gm and headroom at 0.45 V input} -40 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 460 0 0 {name=M2 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair, low-Vt and weak inversion for gm and headroom at 0.45 V input; two 4 um units each, interleaved with M2 in the layout} -40 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 460 0 0 {name=M2 L=0.5 W=4 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 490 0 0 {name=l29 lab=FB}
 C {lab_pin.sym} 340 460 0 1 {name=l30 lab=INN}
 C {lab_pin.sym} 380 430 0 0 {name=l31 lab=TAIL}
@@ -236,26 +236,6 @@ C {lab_pin.sym} 340 1760 0 1 {name=l142 lab=P2B}
 C {lab_pin.sym} 380 1730 0 0 {name=l143 lab=RBN}
 C {lab_pin.sym} 380 1760 0 0 {name=l144 lab=VDD}
 T {minimum low-Vt tg} 320 1820 0 0 0.2 0.2 {}
-C {capa.sym} 720 1760 0 0 {name=CWFA m=1 value=5f}
-C {lab_pin.sym} 720 1730 0 0 {name=l145 lab=FA}
-C {lab_pin.sym} 720 1790 0 0 {name=l146 lab=VSS}
-T {wire-load estimate} 680 1820 0 0 0.2 0.2 {}
-C {capa.sym} 1080 1760 0 0 {name=CWFB m=1 value=5f}
-C {lab_pin.sym} 1080 1730 0 0 {name=l147 lab=FB}
-C {lab_pin.sym} 1080 1790 0 0 {name=l148 lab=VSS}
-T {wire-load estimate} 1040 1820 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1760 0 0 {name=CWOP m=1 value=10f}
-C {lab_pin.sym} 1440 1730 0 0 {name=l149 lab=OUTP}
-C {lab_pin.sym} 1440 1790 0 0 {name=l150 lab=VSS}
-T {wire-load estimate} 1400 1820 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1760 0 0 {name=CWON m=1 value=10f}
-C {lab_pin.sym} 1800 1730 0 0 {name=l151 lab=OUTN}
-C {lab_pin.sym} 1800 1790 0 0 {name=l152 lab=VSS}
-T {wire-load estimate} 1760 1820 0 0 0.2 0.2 {}
-C {capa.sym} 0 2020 0 0 {name=CWCM m=1 value=5f}
-C {lab_pin.sym} 0 1990 0 0 {name=l153 lab=CMFB}
-C {lab_pin.sym} 0 2050 0 0 {name=l154 lab=VSS}
-T {wire-load estimate} -40 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 2020 0 0 {name=MNBC L=0.5 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 1990 0 0 {name=l163 lab=BN}
 C {lab_pin.sym} 1060 2020 0 1 {name=l164 lab=VCN}

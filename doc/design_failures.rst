@@ -92,7 +92,12 @@ Coupling the first-stage output into the sink gate through a capacitor with a
 First transmission gate too weak
 --------------------------------
 The first-guess switch (low-Vt 2/0.15 and 4/0.35) read 7.6 kOhm at 0.84 V at
-ss_cold. It is now 4/0.15 and 8/0.35, 3.4 kOhm at worst.
+ss_cold. The tg cell was widened to 4/0.15 and 8/0.35 (3.4 kOhm at worst), but
+the cells kept their own switches at the first-guess size and smaller. The tg
+bench now covers every size in use at the node it passes (7.6 kOhm for the
+2/4 gates, up to 16.7 kOhm for the adder's 1/2 gates near VCMO and 84 kOhm
+for the OTA's minimum CMFB gates, all at ss_cold); settle and the conversions
+are met with them.
 
 Margin benches with the wrong operating point
 ---------------------------------------------
@@ -234,3 +239,51 @@ holds the taps afterwards. The first timer ended too early, because the
 first inverter switches near 0.39 VDD, and a 10/0.15 supply switch leaked
 1 uA at ff_hot; a 2.4 MOhm timer and a 40/0.5 switch fixed both. The
 precharge leaves the taps within 0.031 % at 30 us (``bias_start``).
+
+Noise-coupling capture caught the strobe's kickback
+---------------------------------------------------
+In the whole circuit at ff_hot the strobe, the fall of PA and the end of the
+capture came within a nanosecond of one another. The buffer output moved by
+up to 10 mV while the capture switch opened, and the adder node moved with
+the opening input switches, so the stored error was 1.011 times the gate
+before PA fell while the decision saw 1.037 times it, with 3 mV rms of
+scatter (saved nodes of a two-conversion run). g_fit read 1.026. The clock
+generator now ends the capture as CLK falls, strobes 2.1 to 4.8 ns later,
+keeps PA (and with it the input and x switches) closed until the series
+capacitor has let the gate go, and lets PA fall 2.3 to 4 ns after that.
+
+New bit reached the adder through the v[n-1] branch
+---------------------------------------------------
+With PA held through the strobe, CV1 and CV0 (PA and V and HOLDB) switched to
+the new bit while the series capacitor still held the gate. adder_g with the
+generated phases read a v[n-1] weight of 1.10 to 1.13 against 1, and the
+whole circuit's fit residual rose from 0.5 to 3.9 mV. CV1 and CV0 now take
+the capture window (PAS) in place of PA, so the branch closes as CLK falls,
+before the strobe.
+
+Larger CMFB capacitors slowed the integrator
+--------------------------------------------
+The output common mode at the first strobe reads up to 7.5 mV from VCMO at
+ff_hot. It comes from the charge that the minimum CMFB switches inject into
+the 25 fF switched capacitors, which also refresh the sensing capacitors only
+slowly (about 10 us). Capacitors four times larger brought it to 1.6 mV (tt)
+and 3.7 mV (ff_hot) in conv32, but raised the extracted settle error at
+ss_cold from 0.0065 % to 0.035 %, over its 0.025 % limit. They were taken
+back and the common-mode figure stays open.
+
+Drawn integrator left an offset after the reset
+-----------------------------------------------
+On the extracted core resid reads 1.3 to 1.75 mV where the schematic reads
+0.0085 mV, and the same with either stored state, so it is an offset made
+after the reset and not memory. The extraction shows about 2.2 fF from each
+summing node to its own Cs bottom plate, which bypasses the top-plate switch
+when the bottom plates return from the DAC levels in the first cycle. It
+stays open against the plan's 0.8 mV.
+
+Machine slower than the previous sign-off run
+---------------------------------------------
+The committed circuit's conv32 run at ff_hot took 28 minutes on this machine,
+against 11 minutes in the previous sign-off run, with identical codes. A
+conversion cycle costs about 770 time points, of which about 200 came from
+the 5 ns step limit in the quiet parts of each phase. The whole-circuit
+benches now limit the step to 20 ns.

@@ -22,4 +22,38 @@ cwg1 GP VSS 5f
 cwg2 GN VSS 5f
 cwb1 BUFP VSS 5f
 cwb2 BUFN VSS 5f
+
+* clock wire-load estimates, about 0.16 fF/um: phases to the integrator core and the adder
+* run about 250 um, those to one block about 150 um, the strobe about 60 um
+cwc1 P1 VSS 40f
+cwc2 P1B VSS 40f
+cwc3 P2 VSS 40f
+cwc4 P2B VSS 40f
+cwc5 RST VSS 40f
+cwc6 RSTB VSS 40f
+cwc7 P1D VSS 25f
+cwc8 P1DB VSS 25f
+cwc9 DP VSS 25f
+cwc10 DPB VSS 25f
+cwc11 DN VSS 25f
+cwc12 DNB VSS 25f
+cwc13 PA VSS 25f
+cwc14 PAB VSS 25f
+cwc15 CV1 VSS 25f
+cwc16 CV1B VSS 25f
+cwc17 CV0 VSS 25f
+cwc18 CV0B VSS 25f
+cwc19 SA VSS 25f
+cwc20 SAB VSS 25f
+cwc21 CA VSS 25f
+cwc22 CAB VSS 25f
+cwc23 ZA VSS 25f
+cwc24 ZAB VSS 25f
+cwc25 SB VSS 25f
+cwc26 SBB VSS 25f
+cwc27 CB VSS 25f
+cwc28 CBB VSS 25f
+cwc29 ZB VSS 25f
+cwc30 ZBB VSS 25f
+cwc31 PC VSS 10f
 .ends
