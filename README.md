@@ -21,7 +21,11 @@ code.
 
 ## Results
 
-The rows below come from the schematic (no layout is drawn yet) and from the
+The integrator core (`ota` and `intcap`) is drawn and extracted; its rows
+below come from `signoff run signoff/ota.toml` and `signoff run
+signoff/intcap.toml` of 2026-12-22 on the extracted core (the bias cell, no
+part of the core, as its schematic). The conversion rows come from the
+schematic of the first clock generator, before the core was drawn, in the
 sign-off run of 2026-12-22 (`.ci/run` in a fresh clone with an empty HOME,
 which runs `signoff run signoff/neptic.toml`). Every conversion run starts
 from a supply ramp, makes its first START 20 us after the ramp, and printed
@@ -33,8 +37,8 @@ no flip of the comparator.
 | conv32_mid | <= 1.5 LSB8 | 0.00, 0.00, 0.00 (codes -29458, +29458, 0 at each) | tt, ss_cold, ff_hot | schematic, whole circuit with its logic | met |
 | conv32_mid_mc | <= 1.5 LSB8 | 0.00 to 0.65 | tt, 10 mismatch samples | schematic, whole circuit with its logic | met |
 | conv128_flips, conv32_flips, conv32_flips_mc (the project's rows) | 0 strobes | 0 in every run | tt; tt, ss_cold, ff_hot; 10 samples | schematic | met |
-| settle | <= 0.025 % | 0.00018, 0.00083, 0.00048 | tt, ss_cold, ff_hot | schematic (the row asks for the extracted core) | met on the schematic |
-| ota_pm | >= 60 deg | 89.6, 90.9, 89.6 | tt, ss_cold, ff_hot | schematic | met on the schematic |
+| settle | <= 0.025 % | 0.00020 to 0.0070 (worst at ss_cold) | tt, ss_cold, ff_hot | extracted ota and intcap | met |
+| ota_pm | >= 60 deg | 88.75 to 90.18 | tt, ss_cold, ff_hot | extracted ota and intcap | met |
 | cmfb_pm | >= 45 deg | 86.1, 85.7, 86.7 | tt, ss_cold, ff_hot | schematic | met on the schematic |
 | bias_start | <= 1 % | 0.00020, 0.00014, 0.00017 | tt, ss_cold, ff_hot | schematic | met |
 | logic_bench | 0 failures | 0 | one run | logic in Icarus around a difference-equation model of the loop | met |
@@ -58,7 +62,8 @@ cells have not changed since the `make blocks` run of that day.
 | noise-coupling gain g, capacitors A and B, ideal phases (`adder_g`, 2026-12-21) | 1.004, 1.009 | 1.005, 1.007 | 1.003, 0.995 to 1.005 | 0.98 to 1.02 |
 | weight of the v[n-1] branch / of the x branch (`adder_g`, 2026-12-21) | 1.000 / 2.515 | 1.000 / 2.481 | 1.000 / 2.551 | 1 / 2.5 |
 | buffer gain g_buf (`ncbuf`, 2026-12-21) | 0.9996 | 0.9995 | 0.9994 | 0.997 to 1.003 |
-| switch Ron, 0 to 1.3 V, one size (`tg`, 2026-12-21) | 1.0 kOhm | 3.4 kOhm | 0.7 kOhm | <= 5 kOhm |
+| switch Ron, worst size in use (`tg`, every size at the node it passes, 2026-12-22) | 21.5 kOhm | 84 kOhm | 13.9 kOhm | plan: <= 5 kOhm (see `signoff/pending`, switch-sizes) |
+| reset offset on the extracted core (`resid`, 2026-12-22) | 1.51 mV | 1.31 mV | 1.75 mV | <= 0.8 mV |
 | comparator decision, 1 mV (`comp`, 2026-12-21) | 0.8 ns | 1.4 ns | 0.8 ns | <= 20 ns |
 | reset residue on Ci (`resid`) | 0.00002 mV | 0.007 mV | 0.0003 mV | <= 0.8 mV |
 | non-overlap gap (`clkgen`) | 10.6 ns | 16.9 ns | 8.2 ns | 5 to 30 ns |
@@ -89,7 +94,7 @@ A fresh machine needs the tools listed below. From the repository's root:
 | `make convert` | builds the netlists and the logic, runs three 128-cycle conversions (-90 %, +90 %, 0 of full scale) on the whole transistor circuit at the typical corner and prints their DOUT codes and the midscale error |
 | `.ci/run` | checks that the tools below are present (installing make, NumPy and pytest where missing), then runs `make test`: builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-The project needs: xschem, ngspice 45 built with d_cosim and Icarus support
+The project needs: xschem, Magic 8.3 (the drawn core), ngspice 45 built with d_cosim and Icarus support
 (`ivlng`), Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3 with
 NumPy and pytest, GNU make, and `signoff`, the sign-off command. The last line
 of `signoff run` is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
@@ -97,15 +102,19 @@ means that everything that failed is listed in `signoff/pending`.
 
 ## Status
 
-The whole circuit converts on transistors at every corner, and the 128-cycle
-and 32-cycle conversion rows are met on the schematic. The last sign-off run
-ended SIGNOFF OPEN: everything that failed is on the pending list. Still open, with their
-reasons in `signoff/pending`: the behavioural model and its rows, the logic's
-OpenROAD flow and the logic share of power, the drawn integrator core, the
-datasheet, the crossings, the faults that wait for those parts, and some
-findings of the review of the first cut (the noise-coupling gain fitted in
-the whole circuit at ff_hot, the output common mode at the first strobe, the
-switch sizes and the block benches' neighbours).
+The whole circuit converts on transistors at every corner. The integrator
+core is drawn (`doc/ota_layout.png`, `doc/intcap_layout.png`), passes DRC and
+LVS, and meets settle and ota_pm extracted at every corner; the whole-circuit
+benches now simulate the extracted core. The clock generator was changed so
+that the noise-coupling capture ends before the strobe; the conversion rows
+of the previous sign-off run were met with the first clock generator, and a
+32-cycle run of the changed circuit at tt and ff_hot (before the v[n-1]
+branch was moved onto the capture window) gave the same codes with no flip.
+Still open, with their reasons in `signoff/pending`: the behavioural model
+and its rows, the OpenROAD flow and the logic share of power, the datasheet,
+the crossings, the layout fault, the noise-coupling gain and output common
+mode of the whole circuit, the switch budget, the reset offset of the drawn
+core, and the CPU budget.
 
 ## Design
 
@@ -174,8 +183,9 @@ and VCMO.
 
 | phase | high | use |
 |---|---|---|
-| PA | CLK high, once P2 has fallen | adder inputs, capture of the error through `ncbuf` |
-| PC | 6 to 10 ns from the falling CLK edge, not in reset | comparator strobe, which ends 28 to 42 ns before the series switch opens |
+| PA | P1D high, once P2 has fallen | adder inputs; falls 2.3 to 4 ns after the series switch opens |
+| capture (CA or CB) | PA and CLK high | capture of the error through `ncbuf`, with the v[n-1] branch; ends as CLK falls |
+| PC | 6 to 9 ns, starting 2.1 to 4.8 ns after the capture ends, not in reset | comparator strobe, which ends 27 to 41 ns before the series switch opens |
 | P1, P1D | after P2D falls plus a gap, until about 40 ns after the falling CLK edge | Cs samples the input (top plate on P1, bottom plate on P1D) |
 | P2, P2D | after P1D falls plus a gap, until the rising CLK edge | integration, DAC on P2D |
 
@@ -188,11 +198,20 @@ and VCMO.
 | `rtl/neptic_ctrl.sv` | conversion control and decimation |
 | `benches/` | ngspice testbenches, the conversion error and strobe measurements (`conversion_error.py`, `strobes.py`, `conversion_figures.py`), and the logic's self-checking bench and reset test in Icarus (`benches/logic/`) |
 | `model/loop.py` | difference-equation model of the loop and its decimation |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `layout/` | Magic Tcl scripts of the drawn core (`ota.tcl`, `intcap.tcl`) and `plot.py`, which makes `doc/*_layout.png` |
+| `signoff/` | sign-off configurations (`neptic.toml`, and `ota.toml` and `intcap.toml` of kind analog), locked limits and the pending list |
+| `crossings/`, `tools/crossings.py` | corners beyond the sign-off's, and the script of `make crossings`, which writes `doc/crossings.rst` |
 | `doc/` | design review and design failure notes |
 | `tests/` | unit tests of the model and the measurements, and the planted faults (`tests/faults/`) |
 
 ## CPU time of the benches
+
+The machine of 2026-12-22 is about 2.5 times slower than that of the run
+below: the committed circuit's conv32 at ff_hot took 28 minutes there, with
+the same codes, and a conv32 run of the present circuit takes about 30
+minutes, conv128 about 90. The whole-circuit benches now limit the step to
+20 ns (it was 5 ns) and allow 60 and 120 minutes. On this machine a sign-off
+run exceeds 200 core-minutes (`signoff/pending`, cpu-budget).
 
 Measured in the sign-off run of 2026-12-22 (`.ci/run` in a fresh clone) on
 an 8-core machine, one thread a simulation, with up to eight of its own
