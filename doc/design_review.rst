@@ -212,17 +212,25 @@ from the schematic.
      - The whole circuit fitted g = 1.020 to 1.029, because PC and the
        series switch fell within a gate delay, and PA rose before P2 fell.
      - g above its window
-     - The strobe ends 28 to 42 ns before the series switch opens, and PA
-       is gated by P2, so it rises 0.4 to 1.0 ns after P2 falls. ``adder_g``
-       still runs with ideal phases.
-     - ``clkgen`` (``pc_before_s_ns``, ``p2_before_pa_ns``); ``g_fit``
+     - The capture ends as CLK falls and the strobe starts 2.1 to 4.8 ns
+       later; the strobe ends 27 to 41 ns before the series switch opens;
+       PA follows P1D, so it rises 11 to 22 ns after P2 falls and falls 2.3
+       to 4 ns after the series switch opens; the v[n-1] branch closes with
+       the capture. ``adder_g`` runs with the generated phases and reads g
+       1.004 to 1.016 on the schematic. The whole-circuit g_fit of the
+       changed clock generator is still to be read (``signoff/pending``).
+     - ``clkgen`` (``pc_after_capture_ns``, ``pc_before_s_ns``,
+       ``s_before_pa_ns``, ``p2_before_pa_ns``); ``adder_g``; ``g_fit``
        printed by the conversion benches
    * - FC5
      - The IP's switches are written at sizes other than the tg cell's, and
        the README and comments claim 3.4 kOhm for all of them.
      - false claims, settling margin at ss_cold
-     - Not done yet: the tg bench still covers one size.
-     - open
+     - Every size in use is benched at the node it passes, and the false
+       comments were corrected. Most sizes miss the plan's 5 kOhm at
+       ss_cold (up to 84 kOhm for the minimum CMFB gates) while settle and
+       the conversions are met, so the budget stays open.
+     - ``tg``; ``signoff/pending`` (switch-sizes)
    * - FC6
      - VCMI and VCMO settled with a 6 us time constant and were 5 to 14 %
        off 20 us after the ramp; bias_start judged only the currents.
@@ -235,8 +243,9 @@ from the schematic.
      - Block benches took bias and references from ideal sources.
      - block figures in conditions the IP does not give
      - settle, ota_pm, cmfb_pm and resid take IBO, VCMI and VCMO from the
-       bias cell. adder_g, ncbuf and comp still use ideal neighbours.
-     - the benches named; the rest open
+       bias cell. adder_g, ncbuf and comp run with the real clkgen, bias,
+       buffer, comparator and adder switches around them.
+     - the benches named
    * - FC8
      - settle could not resolve its own limit, and its DAC moved with P2.
      - the row could not fail for the right reason
@@ -246,8 +255,10 @@ from the schematic.
    * - FC9
      - Clock nets run across the arrays with no wire-load estimate.
      - timing margin at ff_hot
-     - Not done yet.
-     - open
+     - 10 to 40 fF a clock net in the modulator level; the clkgen bench
+       loads each output with estimated gate load plus that wire load, and
+       the gap at ff_hot reads 8.8 ns.
+     - ``clkgen``
    * - FC10
      - The leaf cells were written by Python scripts.
      - maintainability
