@@ -210,8 +210,13 @@ The machine of 2026-12-22 is about 2.5 times slower than that of the run
 below: the committed circuit's conv32 at ff_hot took 28 minutes there, with
 the same codes, and a conv32 run of the present circuit takes about 30
 minutes, conv128 about 90. The whole-circuit benches now limit the step to
-20 ns (it was 5 ns) and allow 60 and 120 minutes. On this machine a sign-off
-run exceeds 200 core-minutes (`signoff/pending`, cpu-budget).
+20 ns (it was 5 ns) and allow 60 and 120 minutes. The sign-off run of 2026-12-22
+(`.ci/run` in a fresh clone, empty HOME, exit 0, SIGNOFF OPEN) took 95
+minutes of wall time and 582 core-minutes on this machine
+(`signoff/pending`, cpu-budget). In that run, on the extracted core and the
+changed clock generator, every conversion row was met with no flip, g_fit
+read 1.003 (tt), 1.007 (ss_cold), 1.002 (ff_hot) and 1.002 (conv128), and
+cm_start_mv 4.1, 2.2 and 7.3 mV.
 
 Measured in the sign-off run of 2026-12-22 (`.ci/run` in a fresh clone) on
 an 8-core machine, one thread a simulation, with up to eight of its own
