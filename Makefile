@@ -28,7 +28,7 @@ build/%.spice: cells/%.sch
 	@test -s $@
 
 # each script draws its cell and writes CELL.gds into the folder it runs in
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@

@@ -6,35 +6,7 @@ drc off
 cellname create intcap
 load intcap
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 w} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $w / 2.0}]
-}
-
-proc vwire {layer x y1 y2 w} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]
-}
-
-# contact and the square metal pads that meet both enclosure rules on either side
-proc via {type x y} {
-    array set spec {
-        via1 {0.26 m1 0.32 m2 0.32}
-        via2 {0.28 m2 0.37 m3 0.50}
-        via3 {0.32 m3 0.50 m4 0.50}
-        via4 {1.18 m4 1.18 m5 1.60}
-    }
-    lassign $spec($type) size lower lpad upper upad
-    foreach {layer pad} [list $lower $lpad $upper $upad] {
-        set h [expr {$pad / 2.0}]
-        rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-    set h [expr {$size / 2.0}]
-    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # vias from metal level a down to metal level b at one point
 proc stack {x y a b} {

@@ -114,36 +114,7 @@ set track_width 0.38
 set ring_width 0.6
 set ring_margin 0.6
 
-proc grid {v} { expr {round($v * 200.0) / 200.0} }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 w} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $w / 2.0}]
-}
-
-proc vwire {layer x y1 y2 w} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]
-}
-
-# contact with square pads that meet the enclosure rules on both metals
-proc via {type x y} {
-    array set spec {
-        via1 {0.26 m1 0.32 m2 0.32}
-        via2 {0.28 m2 0.37 m3 0.50}
-        via3 {0.32 m3 0.50 m4 0.50}
-    }
-    lassign $spec($type) cut lower lpad upper upad
-    foreach {layer pad} [list $lower $lpad $upper $upad] {
-        set h [expr {$pad / 2.0}]
-        rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-    set h [expr {$cut / 2.0}]
-    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # bounding box of one layer inside a generated cell
 proc layer_box {def layer} {
