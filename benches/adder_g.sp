@@ -70,10 +70,12 @@ cwb2 bufn 0 5f
 * the bit drives the clock generator and leaves through the logic-edge buffer
 xbv q 0 0 vdd vdd vbit sky130_fd_sc_hd__buf_1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-5
 .control
-* reltol = 1e-4 and steps of at most 2 ns keep the charge on the floating plates: at 5 ns steps the
-* adder node wandered by 50 uV a step and g moved by 0.002
+* steps of at most 2 ns keep the charge on the floating plates: at 5 ns steps the adder node
+* wandered by 50 uV a step and g moved by 0.002. At reltol = 1e-4 the retiming latch of sel
+* changed state inside the solver with its gate closed (ss, -40 C, low passives), and the B
+* capacitor closed in the wrong cycle
 option klu
 save v(gp) v(gn) v(q) v(pc) v(cb) v(cbb) v(sa) v(sab) v(sb) v(rst) v(bufp) v(bufn)
 + v(xadd.tbp) v(xadd.tbn) v(xadd.kbp) v(xadd.kbn)

@@ -11,14 +11,18 @@ vstart starts 0 pwl(0 0 {t1} 0 {t1+e} {vdd} {t1+1u} {vdd} {t1+1u+e} 0
 .tran 20n {tend} 0 20n
 
 .control
-* at the default reltol a latched comparator or kit latch can change state inside the solver;
-* reltol = 1e-4 prevents it, and the step control that XSPICE tightens to trtol = 1 goes back to
-* ngspice's usual 7, which keeps the cpu time of the looser reltol
-option method=gear klu reltol=1e-4
+* at the default reltol the latched comparator changed its decision inside the solver. At
+* reltol = 1e-4 it has not in any sign-off run, but the sel retiming latch of the clock generator
+* still can (slips). The step control that XSPICE tightens to trtol = 1 goes back to ngspice's
+* usual 7, which keeps the cpu time of the looser reltol. bypass skips the model of a device whose
+* terminal voltages moved less than the tolerances since its last evaluation, which is most of
+* the clock generator between its edges
+option method=gear klu reltol=1e-4 bypass=1
 set xtrtol=7
 save v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(drdy) v(ovr)
 save v(xdut.xmod.pc) v(xdut.xmod.xcmp.oa) v(xdut.xmod.xcmp.ob) v(xdut.xmod.v) v(xdut.xmod.gp) v(xdut.xmod.gn)
 save v(xdut.xmod.outp) v(xdut.xmod.outn) v(inp) v(inn) v(xdut.xmod.rst) v(xdut.xmod.vcmo) v(vdd)
+save v(xdut.xmod.sa) v(xdut.xmod.sb)
 run
 
 let code = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7)
@@ -49,8 +53,10 @@ let rst = v(xdut.xmod.rst)
 let vcmo = v(xdut.xmod.vcmo)
 let vdd = v(vdd)
 let v = v(xdut.xmod.v)
+let sa = v(xdut.xmod.sa)
+let sb = v(xdut.xmod.sb)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata strobes.dat pc oa ob v gp gn outp outn inp inn rst vcmo vdd
+wrdata strobes.dat pc oa ob v gp gn outp outn inp inn rst vcmo vdd sa sb
 .endc

@@ -18,7 +18,7 @@ vstart starts 0 pwl(0 0 {t1} 0 {t1+e} {vdd})
 
 .control
 * the solver settings of the conversion benches
-option method=gear klu reltol=1e-4
+option method=gear klu reltol=1e-4 bypass=1
 set xtrtol=7
 save i(vdd) i(vref)
 run

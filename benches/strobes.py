@@ -3,6 +3,7 @@
 
 Reads strobes.dat, written by ngspice's wrdata in the bench's run folder, and
 prints the decisions that changed after they were first taken (flips), the
+cycles in which the series switches did not hand over once (slips), the
 strobes that never resolved, the output common mode at the start of each
 conversion and the noise-coupling gain fitted to the comparator's input.
 """
@@ -12,7 +13,7 @@ import warnings
 
 import numpy as np
 
-COLUMNS = ("pc", "oa", "ob", "v", "gp", "gn", "outp", "outn", "inp", "inn", "rst", "vcmo", "vdd")
+COLUMNS = ("pc", "oa", "ob", "v", "gp", "gn", "outp", "outn", "inp", "inn", "rst", "vcmo", "vdd", "sa", "sb")
 LATCH_DELAY = 5e-9
 STROBE_START = 0.1
 MIN_CYCLES = 20
@@ -147,6 +148,33 @@ def find_conversions(record, strobes):
     return conversions
 
 
+def series_slips(record, strobes, conversions):
+    """Strobe intervals of a conversion in which SA and SB did not hand over exactly once.
+
+    Between two strobes the series switch that held the gate opens once and the other closes
+    once, so each interval holds one rise and one fall, and a different switch is closed at
+    each strobe. A retiming latch that changes state inside the solver breaks this pattern.
+    """
+    level = {name: record[name] - record["vdd"] / 2 for name in ("sa", "sb")}
+    edges = {name: crossings(record, name) for name in ("sa", "sb")}
+    slips = 0
+    for members in conversions:
+        for this, following in zip(members[:-1], members[1:]):
+            start, end = strobes[this][3], strobes[following][3]
+            closed = []
+            for point in (start, end):
+                closed.append(tuple(level[name][point] >= 0 for name in ("sa", "sb")))
+            rises = falls = 0
+            for name in ("sa", "sb"):
+                (rise_index, _), (fall_index, _) = edges[name]
+                rises += np.count_nonzero((rise_index >= start) & (rise_index < end))
+                falls += np.count_nonzero((fall_index >= start) & (fall_index < end))
+            handed_over = sum(closed[0]) == 1 and sum(closed[1]) == 1 and closed[0] != closed[1]
+            if rises != 1 or falls != 1 or not handed_over:
+                slips += 1
+    return slips
+
+
 def at_rises(record, strobes, name):
     # the comparator kicks its inputs back as soon as its tail turns on, so the loop's values are
     # read where the strobe passes a tenth of the supply, before the kick
@@ -209,6 +237,7 @@ def figures(path):
     gain, rms = fit_gain(record, strobes, conversions, decisions)
     return {
         "flips": int(np.count_nonzero(flipped)),
+        "slips": int(series_slips(record, strobes, conversions)),
         "undecided": int(np.count_nonzero(decisions == 0)),
         "cm_start_mv": float(common_mode_start_mv(record, strobes, conversions)),
         "g_fit": float(gain),
@@ -218,6 +247,7 @@ def figures(path):
 
 def report(values):
     return (f"flips = {values['flips']}\n"
+            f"slips = {values['slips']}\n"
             f"undecided = {values['undecided']}\n"
             f"cm_start_mv = {values['cm_start_mv']:.4f}\n"
             f"g_fit = {values['g_fit']:.5f}\n"

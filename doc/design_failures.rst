@@ -278,7 +278,16 @@ On the extracted core resid reads 1.3 to 1.75 mV where the schematic reads
 after the reset and not memory. The extraction shows about 2.2 fF from each
 summing node to its own Cs bottom plate, which bypasses the top-plate switch
 when the bottom plates return from the DAC levels in the first cycle. It
-stays open against the plan's 0.8 mV.
+stayed open against the plan's 0.8 mV.
+
+A later run (``signoff sim`` of resid at tt, ss_cold and ff_hot on
+2026-12-22, extracted core built from the committed scripts) reads 0.32, 0.26
+and 0.39 mV. Both committed versions of ``layout/intcap.tcl`` extract alike,
+so the earlier figures could not be reproduced. What remains comes from
+0.46 to 0.48 fF between each summing node and its own Cs bottom plate: with
+those two couplings set to zero in a copy of the extracted netlist, resid at
+tt reads 0.035 mV. Mirroring the Cs units lowered it by 15 % only and was not
+kept.
 
 Machine slower than the previous sign-off run
 ---------------------------------------------
@@ -287,3 +296,42 @@ against 11 minutes in the previous sign-off run, with identical codes. A
 conversion cycle costs about 770 time points, of which about 200 came from
 the 5 ns step limit in the quiet parts of each phase. The whole-circuit
 benches now limit the step to 20 ns.
+
+Retiming latch changed state inside the solver
+----------------------------------------------
+In the crossings run of 2026-12-22, ``adder_g`` at ss, -40 C with low
+resistors and capacitors read g_b = 1.63 and a v[n-1] weight of 1.95. Its
+saved nodes showed the sel retiming latch of the clock generator (a kit
+dlxtp_1) change state 26 ns after the strobe with its gate closed and no
+input moving, so the B capacitor closed in the wrong cycle. The same bench
+at reltol = 1e-5 reads g_b = 1.009 and a weight of 1.000, and a run of the
+same deck that saved every node from 2.3 us did not flip either, so the
+state change is the solver's and not the circuit's. The bench now runs at
+reltol = 1e-5.
+
+Trapezoidal integration gave a wrong conversion
+-----------------------------------------------
+To cut the conversion benches' CPU time, conv32 at ff_hot was run with
+trapezoidal integration and device bypass. It took 38 % less time (a 40 us
+run from power-up needed 31 % fewer time points), but read a midscale code
+of -1655 (6.5 LSB8) where Gear integration reads 0. Gear integration was
+kept. Device bypass alone gives the same three codes as before (-29458,
+29458, 0) in 21 % less time.
+
+Retiming latch changed state inside the conversion runs
+-------------------------------------------------------
+In a ``signoff run`` of 2026-12-22 on the uncommitted benches with device
+bypass, the 32-cycle run of mismatch sample 4 fitted the loop equation with
+18 mV of residual against 0.6 to 1.5 mV elsewhere, all of it in one strobe
+(77.5 us); sample 10 read 14.9 mV, and in the sign-off run of cf7e149
+samples 1 and 4 read 15.5 and 16.1 mV. A rerun of sample 4's deck with the
+phases saved showed the sel retiming latch take its new input 32 ns after
+the strobe, with its gate closed, so SB
+opened and SA closed while P1 was still high, and ZA cleared the wrong
+capacitor. The comparator did not change its decision, so ``flips`` stayed
+at 0, and the code still met its row (0.97 LSB8). The conversion benches now
+save SA and SB and print ``slips``, the cycles in which the two series
+switches did not hand over exactly once, and rows hold it at 0. The cause
+in the solver and a clock generator that leaves it no such freedom are
+still open.
+

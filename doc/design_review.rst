@@ -183,11 +183,16 @@ from the schematic.
      - blocks every conversion row
      - The strobe lasts 6 to 10 ns and is suppressed in reset, and the
        conversion benches run at reltol = 1e-4 with ngspice's usual step
-       control (``xtrtol`` = 7), which also keeps the clock generator's
-       kit latches from changing state in the solver (see the design
-       failure notes for the runs behind the choice).
+       control (``xtrtol`` = 7). No comparator decision has changed in a
+       sign-off run since, but the sel retiming latch of the clock
+       generator still took its input with its gate closed in two of the
+       ten 32-cycle mismatch runs of 2026-12-22 (not at reltol = 1e-5,
+       which the CPU budget does not allow); it stays open (see the design
+       failure notes).
      - rows ``conv128_flips``, ``conv32_flips`` and ``conv32_flips_mc`` on
-       ``flips``, counted from the saved comparator nodes
+       ``flips``, counted from the saved comparator nodes, and
+       ``conv128_slips``, ``conv32_slips`` and ``conv32_slips_mc`` on
+       ``slips``, counted from the saved series switches
        (``benches/strobes.py``, ``tests/test_strobes.py``); ``fit_rms_mv``
        printed for the loop as a whole; the codes at ten times tighter
        reltol in "Solver tolerance of the conversion runs"

@@ -32,3 +32,18 @@ figures come from the schematic.
      - 54.5 min
 
 One A2 unit is 82.7 codes at 32 cycles and 5.3 codes at 128 cycles.
+
+Device bypass
+-------------
+
+The conversion benches now also set ``bypass=1``. In the ``signoff run`` of
+2026-12-22 on the extracted core, conv32 at ff_hot gave -29458, +29458, 0 and
+conv128 at tt gave -29487, +29487, 0, the codes of the table above, and a
+conv32 run at ff_hot run with and without bypass side by side gave the same
+three codes.
+
+The same tighter tolerance was used on one mismatch deck of that run
+(sample 4 of conv32, at tt, extracted core), whose fit residual showed a
+retiming latch changing state. At reltol = 1e-4 it gave -29623, +29127, 0
+with one slip; at reltol = 1e-5, -29623, +29458, 0 with none, a difference
+of 4 A2 units in the +90 % code, in 18.9 minutes against 9 minutes.

@@ -37,11 +37,11 @@ class Wave:
 
 
 def cycle(z=0.1, x=0.0, u=0.0, cm=0.0, bit=None, rst=False, flip=False, glitch=False, latch_follows=True,
-          latch_delay=4 * NS):
+          latch_delay=4 * NS, slip=False):
     if bit is None:
         bit = 1 if z >= 0 else -1
     return dict(z=z, x=x, u=u, cm=cm, bit=bit, rst=rst, flip=flip, glitch=glitch, latch_follows=latch_follows,
-                latch_delay=latch_delay)
+                latch_delay=latch_delay, slip=slip)
 
 
 def build(cycles, seed=3):
@@ -57,8 +57,23 @@ def build(cycles, seed=3):
     for name, level in (("outp", VCMO), ("outn", VCMO), ("inp", 0.4), ("inn", 0.4), ("gp", 0.6), ("gn", 0.6)):
         waves[name] = Wave(level)
 
+    series = 0
     for number, this in enumerate(cycles):
         base = number * US
+
+        # series switches: SA and SB take turns, closed from early in the cycle until after the
+        # strobe; a slip hands over to the other switch after the strobe
+        if not this["rst"]:
+            held, other = ("sa", "sb") if series % 2 == 0 else ("sb", "sa")
+            series += 1
+            waves[held].to(base + 16 * NS, base + 17 * NS, VDD)
+            opens = base + 0.5 * US + 40 * NS
+            if this["slip"]:
+                waves[held].to(opens - 5 * NS, opens - 4 * NS, 0.0)
+                waves[other].to(opens - 5 * NS, opens - 4 * NS, VDD)
+                waves[other].to(opens, opens + NS, 0.0)
+            else:
+                waves[held].to(opens, opens + NS, 0.0)
 
         # analog values, held through the strobe's rise
         at = base + 0.1 * US
@@ -178,6 +193,39 @@ def test_latch_that_follows_late_is_a_flip(tmp_path):
     assert figures(tmp_path, conversions(body))["flips"] == 1
 
 
+def test_clean_record_has_no_slips(tmp_path):
+    assert figures(tmp_path, conversions(plain(12, seed=1), plain(12, seed=2)))["slips"] == 0
+
+
+@pytest.mark.parametrize("where", [4, 5])
+def test_slip_counts_in_both_directions(tmp_path, where):
+    # an even cycle holds SA and hands over to SB, an odd one the other way round
+    body = plain(24, seed=4)
+    body[where] = cycle(z=0.1, x=0.1, slip=True)
+    values = figures(tmp_path, conversions(body))
+    assert values["slips"] == 1
+    assert values["flips"] == 0
+
+
+def test_known_slips_in_two_conversions(tmp_path):
+    first = plain(12, seed=1)
+    second = plain(12, seed=2)
+    first[2] = cycle(z=0.1, slip=True)
+    first[9] = cycle(z=-0.1, slip=True)
+    second[6] = cycle(z=0.05, slip=True)
+    assert figures(tmp_path, conversions(first, second))["slips"] == 3
+
+
+def test_switch_held_through_two_strobes_is_a_slip(tmp_path):
+    columns = build(conversions(plain(24, seed=6)))
+    time = columns["time"]
+    # sb stays open in the cycle from 8 us, so sa, closed at 7.5 us, is the one closed at 8.5 us too
+    window = (time > 8.0 * US) & (time < 9.0 * US)
+    columns["sa"] = np.where(window, VDD, columns["sa"])
+    columns["sb"] = np.where(window, 0.0, columns["sb"])
+    assert strobes.figures(write(tmp_path / "strobes.dat", columns))["slips"] >= 1
+
+
 def test_undecided_strobe_is_no_flip(tmp_path):
     body = plain(24, seed=5)
     body[10] = cycle(z=0.001, x=0.1, bit=0)
@@ -261,8 +309,9 @@ def test_good_record_reads(good_record):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("\n", "\n0.0 1.0x " + "1.0 " * 12 + "\n"),
+    ("\n", "\n0.0 1.0x " + "1.0 " * 14 + "\n"),
     (" outn ", " "),
+    (" sb", " "),
     (" vdd", " vdd rst"),
     ("time", "t"),
 ])
@@ -352,7 +401,7 @@ def test_script_prints_the_figures(good_record):
     result = run_script("strobes.py", good_record.parent)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["flips", "undecided", "cm_start_mv", "g_fit", "fit_rms_mv"]
+    assert names == ["flips", "slips", "undecided", "cm_start_mv", "g_fit", "fit_rms_mv"]
     assert "flips = 0\n" in result.stdout
 
 
@@ -373,7 +422,8 @@ def test_conversion_figures_prints_every_figure(good_record):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0] == "mid_err_lsb = 3.0000"
-    assert [line.split(" = ")[0] for line in lines[1:]] == ["flips", "undecided", "cm_start_mv", "g_fit", "fit_rms_mv"]
+    assert [line.split(" = ")[0] for line in lines[1:]] == ["flips", "slips", "undecided", "cm_start_mv", "g_fit",
+                                                             "fit_rms_mv"]
 
 
 def test_conversion_figures_fails_on_a_bad_record(good_record):

@@ -21,29 +21,28 @@ code.
 
 ## Results
 
-The integrator core (`ota` and `intcap`) is drawn and extracted; its rows
-below come from `signoff run signoff/ota.toml` and `signoff run
-signoff/intcap.toml` of 2026-12-22 on the extracted core (the bias cell, no
-part of the core, as its schematic). The conversion rows come from the
-schematic of the first clock generator, before the core was drawn, in the
-sign-off run of 2026-12-22 (`.ci/run` in a fresh clone with an empty HOME,
-which runs `signoff run signoff/neptic.toml`). Every conversion run starts
-from a supply ramp, makes its first START 20 us after the ramp, and printed
-no flip of the comparator.
+The integrator core (`ota` and `intcap`) is drawn and extracted, and every
+bench that holds it simulates its extracted netlists. The rows below come
+from `signoff run signoff/neptic.toml` of 2026-12-22 on the commit that
+brought device bypass and the `slips` figure into the conversion benches (its
+working tree, before the commit), and from `signoff run signoff/ota.toml` and
+`signoff run signoff/intcap.toml` of the same day. Every conversion run
+starts from a supply ramp and makes its first START 20 us after the ramp.
 
 | row | limit | value | corner | from | status |
 |---|---|---|---|---|---|
-| conv128_mid | <= 2 LSB12 | 0.00 (codes -29487, +29487, 0) | tt | schematic, whole circuit with its logic | met |
-| conv32_mid | <= 1.5 LSB8 | 0.00, 0.00, 0.00 (codes -29458, +29458, 0 at each) | tt, ss_cold, ff_hot | schematic, whole circuit with its logic | met |
-| conv32_mid_mc | <= 1.5 LSB8 | 0.00 to 0.65 | tt, 10 mismatch samples | schematic, whole circuit with its logic | met |
-| conv128_flips, conv32_flips, conv32_flips_mc (the project's rows) | 0 strobes | 0 in every run | tt; tt, ss_cold, ff_hot; 10 samples | schematic | met |
-| settle | <= 0.025 % | 0.00020 to 0.0070 (worst at ss_cold) | tt, ss_cold, ff_hot | extracted ota and intcap | met |
-| ota_pm | >= 60 deg | 88.75 to 90.18 | tt, ss_cold, ff_hot | extracted ota and intcap | met |
-| cmfb_pm | >= 45 deg | 86.1, 85.7, 86.7 | tt, ss_cold, ff_hot | schematic | met on the schematic |
+| conv128_mid | <= 2 LSB12 | 0.00 (codes -29487, +29487, 0) | tt | schematic, extracted core, whole circuit with its logic | met |
+| conv32_mid | <= 1.5 LSB8 | 0.00, 0.00, 0.00 (codes -29458, +29458, 0 at each) | tt, ss_cold, ff_hot | as above | met |
+| conv32_mid_mc | <= 1.5 LSB8 | 0.00 to 0.97 | tt, 10 mismatch samples | as above | met |
+| conv128_flips, conv32_flips, conv32_flips_mc (the project's rows) | 0 strobes | 0 in every run | tt; tt, ss_cold, ff_hot; 10 samples | as above | met |
+| conv32_slips_mc (the project's row) | 0 cycles | 1 on samples 4 and 10 (read from their fit residual; see `signoff/pending`) | 10 samples | as above | open |
+| settle | <= 0.025 % | 0.00020, 0.0070, 0.00043 | tt, ss_cold, ff_hot | extracted ota and intcap | met |
+| ota_pm | >= 60 deg | 88.75, 90.18, 88.82 | tt, ss_cold, ff_hot | extracted ota and intcap | met |
+| cmfb_pm | >= 45 deg | 86.39, 85.86, 86.83 | tt, ss_cold, ff_hot | extracted ota | met |
 | bias_start | <= 1 % | 0.00020, 0.00014, 0.00017 | tt, ss_cold, ff_hot | schematic | met |
 | logic_bench | 0 failures | 0 | one run | logic in Icarus around a difference-equation model of the loop | met |
 | logic_reset | 0 unknown bits | 0 | one run | logic in Icarus | met |
-| power | <= 180 uW | analog share 71.7 uW (logic share not yet available) | tt | schematic | pending |
+| power | <= 180 uW | analog share 74.8 uW (logic share not yet available) | tt | schematic, extracted core | pending |
 | model_inl, model_sndr, agree | | not built | | | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | | not built | | | pending |
 | model_sndr_stretch (stretch) | >= 74 dB | not built; 74.0 dB from the numpy model with no noise | tt | model | printed only |
@@ -51,35 +50,48 @@ no flip of the comparator.
 Without mismatch the circuit is symmetric and the loop is odd-symmetric, so
 the midscale code is exactly 0 and the midscale error exactly 0 at every
 corner. With no held bit A2 is always even, so a 32-cycle code moves in steps
-of 165.5 (0.65 LSB8); the mismatch samples give 0, 0.32 or 0.65 LSB8.
+of 165.5 (0.65 LSB8).
+
+In two of the 130 conversions of the mismatch run the sel retiming latch of
+the clock generator took its new input inside the solver while its gate was
+closed, and the series capacitors swapped after the strobe (Design
+failures, section "Retiming latch changed state inside the conversion
+runs"). At
+reltol = 1e-5 the same run of sample 4 shows no such cycle and its
++90 % code moves by 331 (4 A2 units). The conversion benches now count these
+cycles as `slips`.
+
+Figures of the same sign-off run that hold no locked row:
+
+| figure | tt | ss_cold | ff_hot | mismatch samples | target |
+|---|---|---|---|---|---|
+| noise-coupling gain fitted to the gate voltages, g_fit (conv32; conv128 at tt) | 1.0025 (1.0021) | 1.0065 | 1.0018 | 0.9846 to 1.0033 | 0.98 to 1.02 |
+| fit residual of the loop equation, fit_rms_mv (conv32; conv128 at tt) | 0.62 (0.34) mV | 0.61 mV | 0.62 mV | 0.66 to 1.53 mV, and 18.0 and 14.9 mV on samples 4 and 10 | |
+| OTA output common mode at the first strobe, cm_start_mv (conv32; conv128 at tt) | 3.83 (3.83) mV | 2.43 mV | 7.09 mV | 0.30 to 9.37 mV | <= 5 mV |
 
 Block figures without a locked row come from `signoff sim` runs of the named
-bench on the schematic on 2026-12-22, except those marked (2026-12-21), whose
-cells have not changed since the `make blocks` run of that day.
+bench on 2026-12-22, on the schematic with the extracted core where a bench
+holds it, except those marked (2026-12-21), whose cells have not changed
+since the `make blocks` run of that day. The crossings beyond the three
+corners are in `doc/crossings.rst`.
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
 | noise-coupling gain g, capacitors A and B, ideal phases (`adder_g`, 2026-12-21) | 1.004, 1.009 | 1.005, 1.007 | 1.003, 0.995 to 1.005 | 0.98 to 1.02 |
 | weight of the v[n-1] branch / of the x branch (`adder_g`, 2026-12-21) | 1.000 / 2.515 | 1.000 / 2.481 | 1.000 / 2.551 | 1 / 2.5 |
 | buffer gain g_buf (`ncbuf`, 2026-12-21) | 0.9996 | 0.9995 | 0.9994 | 0.997 to 1.003 |
-| switch Ron, worst size in use (`tg`, every size at the node it passes, 2026-12-22) | 21.5 kOhm | 84 kOhm | 13.9 kOhm | plan: <= 5 kOhm (see `signoff/pending`, switch-sizes) |
-| reset offset on the extracted core (`resid`, 2026-12-22) | 1.51 mV | 1.31 mV | 1.75 mV | <= 0.8 mV |
+| switch Ron, worst size in use (`tg`, every size at the node it passes) | 21.5 kOhm | 84 kOhm | 13.9 kOhm | plan: <= 5 kOhm (see `signoff/pending`, switch-sizes) |
+| reset offset left on the extracted core (`resid`) | 0.32 mV | 0.26 mV | 0.39 mV | <= 0.8 mV |
 | comparator decision, 1 mV (`comp`, 2026-12-21) | 0.8 ns | 1.4 ns | 0.8 ns | <= 20 ns |
-| reset residue on Ci (`resid`) | 0.00002 mV | 0.007 mV | 0.0003 mV | <= 0.8 mV |
-| non-overlap gap (`clkgen`) | 10.6 ns | 16.9 ns | 8.2 ns | 5 to 30 ns |
-| strobe lead before P1 ends (`clkgen`) | 40.5 ns | 51.4 ns | 34.3 ns | >= 25 ns |
-| strobe length (`clkgen`) | 7.3 ns | 10.3 ns | 6.0 ns | |
-| strobe end before the series switch opens (`clkgen`) | 33.6 ns | 41.9 ns | 28.6 ns | >= 1 ns |
-| P2 fall before PA rise (`clkgen`) | 0.56 ns | 0.97 ns | 0.44 ns | > 0 |
+| non-overlap gap (`clkgen`) | 11.3 to 11.4 ns | 18.1 to 18.3 ns | 8.8 to 8.9 ns | 5 to 30 ns |
+| strobe lead before P1 ends (`clkgen`) | 38.5 ns | 48.4 ns | 32.9 ns | >= 25 ns |
+| strobe length (`clkgen`) | 7.2 ns | 9.0 ns | 6.1 ns | |
+| strobe start after the capture ends (`clkgen`) | 2.8 ns | 4.8 ns | 2.1 ns | > 0 |
+| strobe end before the series switch opens (`clkgen`) | 32.3 ns | 40.9 ns | 27.4 ns | >= 1 ns |
+| series switch open before PA falls (`clkgen`) | 2.7 ns | 3.9 ns | 2.3 ns | > 0 |
+| P2 fall before PA rise (`clkgen`) | 14.0 ns | 21.9 ns | 11.0 ns | > 0 |
 | v[n-1] branch off through the first cycle (`clkgen`, first_cycle_ok) | 1 | 1 | 1 | 1 |
 | VCMI / VCMO error 20 us after a 10 us ramp (`bias_start`) | 0.014 / 0.009 % | 0.031 / 0.019 % | 0.011 / 0.007 % | <= 0.1 % |
-| noise-coupling gain fitted to the gate voltages, g_fit (conv32; conv128 at tt) | 1.014 (1.009) | 1.007 | 1.026 | 0.98 to 1.02 |
-| fit residual of the loop equation, fit_rms_mv (conv32) | 0.46 mV | 0.57 mV | 0.72 mV | |
-| OTA output common mode at the first strobe, cm_start_mv (conv32; conv128 at tt) | 1.8 (1.6) mV | 3.0 mV | 7.5 mV | <= 5 mV |
-
-The three figures above come from the sign-off run's conversion benches. On
-the ten mismatch samples g_fit reads 1.007 to 1.019, fit_rms_mv 0.5 to 4.0 mV
-and cm_start_mv up to 14.7 mV.
 
 Loop figures from the model (`tests/test_model.py`, g = 1, no held bit):
 largest residue 1.56 LSB12 at 128 cycles, 1.37 LSB8 at 32, SQNR 74.0 dB at
@@ -102,19 +114,18 @@ means that everything that failed is listed in `signoff/pending`.
 
 ## Status
 
-The whole circuit converts on transistors at every corner. The integrator
-core is drawn (`doc/ota_layout.png`, `doc/intcap_layout.png`), passes DRC and
-LVS, and meets settle and ota_pm extracted at every corner; the whole-circuit
-benches now simulate the extracted core. The clock generator was changed so
-that the noise-coupling capture ends before the strobe; the conversion rows
-of the previous sign-off run were met with the first clock generator, and a
-32-cycle run of the changed circuit at tt and ff_hot (before the v[n-1]
-branch was moved onto the capture window) gave the same codes with no flip.
-Still open, with their reasons in `signoff/pending`: the behavioural model
-and its rows, the OpenROAD flow and the logic share of power, the datasheet,
-the crossings, the layout fault, the noise-coupling gain and output common
-mode of the whole circuit, the switch budget, the reset offset of the drawn
-core, and the CPU budget.
+The whole circuit converts on transistors at every corner and on the
+mismatch run, with its integrator core drawn and extracted
+(`doc/ota_layout.png`, `doc/intcap_layout.png`). The core passes DRC and LVS,
+and a planted layout fault (a missing via on one Ci unit,
+`tests/faults/intcap_missing_via.patch`) is caught by LVS. The crossings
+beyond the three corners ran on 2026-12-22 (`make crossings`,
+`doc/crossings.rst`). Still open, with their reasons in `signoff/pending`:
+the retiming latch that can change state inside the solver (slips), the
+behavioural model and its rows, the OpenROAD flow and the logic share of
+power, the datasheet, the output common mode at the first strobe, the switch
+budget, the noise-coupling gain of capacitor B at ff, 125 C, 1.62 V, and the
+wall time of the sign-off run.
 
 ## Design
 
@@ -198,46 +209,37 @@ and VCMO.
 | `rtl/neptic_ctrl.sv` | conversion control and decimation |
 | `benches/` | ngspice testbenches, the conversion error and strobe measurements (`conversion_error.py`, `strobes.py`, `conversion_figures.py`), and the logic's self-checking bench and reset test in Icarus (`benches/logic/`) |
 | `model/loop.py` | difference-equation model of the loop and its decimation |
-| `layout/` | Magic Tcl scripts of the drawn core (`ota.tcl`, `intcap.tcl`) and `plot.py`, which makes `doc/*_layout.png` |
+| `layout/` | Magic Tcl scripts of the drawn core (`ota.tcl`, `intcap.tcl`, and `common.tcl` with the drawing helpers both source) and `plot.py`, which makes `doc/*_layout.png` |
 | `signoff/` | sign-off configurations (`neptic.toml`, and `ota.toml` and `intcap.toml` of kind analog), locked limits and the pending list |
 | `crossings/`, `tools/crossings.py` | corners beyond the sign-off's, and the script of `make crossings`, which writes `doc/crossings.rst` |
-| `doc/` | design review and design failure notes |
+| `doc/` | design review, design failure notes, the solver tolerance record and the crossings (`crossings.rst`, written by `make crossings`) |
 | `tests/` | unit tests of the model and the measurements, and the planted faults (`tests/faults/`) |
 
 ## CPU time of the benches
 
-The machine of 2026-12-22 is about 2.5 times slower than that of the run
-below: the committed circuit's conv32 at ff_hot took 28 minutes there, with
-the same codes, and a conv32 run of the present circuit takes about 30
-minutes, conv128 about 90. The whole-circuit benches now limit the step to
-20 ns (it was 5 ns) and allow 60 and 120 minutes. The sign-off run of 2026-12-22
-(`.ci/run` in a fresh clone, empty HOME, exit 0, SIGNOFF OPEN) took 95
-minutes of wall time and 582 core-minutes on this machine
-(`signoff/pending`, cpu-budget). In that run, on the extracted core and the
-changed clock generator, every conversion row was met with no flip, g_fit
-read 1.003 (tt), 1.007 (ss_cold), 1.002 (ff_hot) and 1.002 (conv128), and
-cm_start_mv 4.1, 2.2 and 7.3 mV.
+Measured in the `signoff run signoff/neptic.toml` of 2026-12-22 on an 8-core
+machine, one thread a simulation, up to eight simulations at once. It took
+30.5 minutes of wall time and 150 core-minutes (user time of all its
+processes). The times a run are wall times of each simulation in that run.
 
-Measured in the sign-off run of 2026-12-22 (`.ci/run` in a fresh clone) on
-an 8-core machine, one thread a simulation, with up to eight of its own
-simulations at once and, for its first 28 minutes, one more simulation from
-outside it. The whole of `.ci/run` took 33 minutes of wall time and 166
-core-minutes (user time of all its processes). The times a run are wall
-times of each simulation in that run; a 32-cycle run alone took 9.4 minutes
-(ss_cold).
+| bench | runs | time a run |
+|---|---|---|
+| conv128 (431 us of the whole circuit from a supply ramp) | 1 (tt) | 30.5 min |
+| conv32 (143 us of the whole circuit from a supply ramp) | 3 corners and 10 mismatch samples | 8.3 to 10.8 min |
+| power (54 us of the whole circuit from a supply ramp) | 1 (tt) | 4.0 min |
+| settle, ota_pm, cmfb_pm, bias_start | 3 corners each | under 10 s |
+| logic (Icarus) | 1 | under 1 s |
+| planted faults (bias_start at 3 corners, logic) | 2 | 2 s |
 
-| bench | runs | time a run | budget a run |
-|---|---|---|---|
-| conv128 (431 us of the whole circuit from a supply ramp) | 1 (tt) | 32.5 min | 20 min |
-| conv32 (143 us of the whole circuit from a supply ramp) | 3 corners and 10 mismatch samples | 10.5 to 11.6 min | 5 min |
-| power (54 us of the whole circuit from a supply ramp) | 1 (tt) | 4.0 min | 3 min |
-| settle, ota_pm, cmfb_pm, bias_start | 3 corners each | under 10 s | 1 min |
-| logic (Icarus) | 1 | under 1 s | 5 min |
-| planted faults (bias_start at 3 corners, logic) | 2 | 1 s | |
-
-The whole-circuit benches run over their budgets. The clock edges dominate:
-a conversion cycle costs about 700 time points, three quarters of them in the
-80 ns around the two clock edges, where the kit cells of the clock generator
-switch. The conversion benches run at reltol = 1e-4 with ngspice's usual
-step control, which costs the same as the default reltol with the tighter
-step control that ngspice sets for XSPICE devices.
+The clock edges dominate. A cycle costs about 670 time points while the
+converter idles in reset and about 800 while it converts, most of them in
+the 20 ns after each clock edge, where the kit cells of the clock generator
+switch one after another (about 130 node transitions a cycle). The conversion benches run
+at reltol = 1e-4 with ngspice's usual step control, and with device bypass,
+which skips the model of a transistor whose terminal voltages have not moved
+beyond the tolerances; it leaves the time points and the codes as they were
+and cuts a conv32 run by about 21 %. Trapezoidal integration cut another
+fifth but gave a wrong midscale code, so Gear integration stays. The
+previous sign-off run, without bypass, took 582 core-minutes on the slower
+machine of that morning, and CI's run of that commit did not finish within
+its 120 minutes.
