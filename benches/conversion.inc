@@ -12,11 +12,11 @@ vstart starts 0 pwl(0 0 {t1} 0 {t1+e} {vdd} {t1+1u} {vdd} {t1+1u+e} 0
 
 .control
 * at the default reltol the latched comparator changed its decision inside the solver. At
-* reltol = 1e-4 it has not in any sign-off run, but the sel retiming latch of the clock generator
-* still can (slips). The step control that XSPICE tightens to trtol = 1 goes back to ngspice's
-* usual 7, which keeps the cpu time of the looser reltol. bypass skips the model of a device whose
-* terminal voltages moved less than the tolerances since its last evaluation, which is most of
-* the clock generator between its edges
+* reltol = 1e-4 it has not in any sign-off run. A kit latch that retimed sel still did (slips),
+* and that latch is now of static gates. The step control that XSPICE tightens to trtol = 1
+* goes back to ngspice's usual 7, which keeps the cpu time of the looser reltol. bypass skips
+* the model of a device whose terminal voltages moved less than the tolerances since its last
+* evaluation, which is most of the clock generator between its edges
 option method=gear klu reltol=1e-4 bypass=1
 set xtrtol=7
 save v(d15) v(d14) v(d13) v(d12) v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(drdy) v(ovr)

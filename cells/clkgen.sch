@@ -260,11 +260,27 @@ C {lab_pin.sym} 1910 1190 0 0 {name=l113 lab=RST1}
 C {lab_pin.sym} 1910 1210 0 0 {name=l114 lab=GAP}
 C {lab_pin.sym} 2090 1190 0 0 {name=l115 lab=RSTI}
 T {passes on after p2d falls, before p1 rises} 1940 1250 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlxtp_1.sym} 2000 1400 0 0 {name=x40 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1910 1390 0 0 {name=l116 lab=SEL1}
-C {lab_pin.sym} 1910 1410 0 0 {name=l117 lab=GAP}
-C {lab_pin.sym} 2090 1390 0 0 {name=l118 lab=SEL}
-T {passes on after p2d falls, before p1 rises} 1940 1450 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 2000 1400 0 0 {name=x69 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1940 1380 0 0 {name=l116 lab=SEL1}
+C {lab_pin.sym} 1940 1420 0 0 {name=l117 lab=GAP}
+C {lab_pin.sym} 2060 1400 0 0 {name=l118 lab=SETN}
+T {sel latch of static gates, passes on after p2d falls, before p1 rises} 1940 1450 0 0 0.2 0.2 {}
+T {the kit latch took its input inside the solver with its gate closed} 1940 1480 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2000 1600 0 0 {name=x70 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1960 1600 0 0 {name=l202 lab=SEL1}
+C {lab_pin.sym} 2040 1600 0 0 {name=l203 lab=SEL1B}
+C {sky130_stdcells/nand2_1.sym} 2000 1800 0 0 {name=x71 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1940 1780 0 0 {name=l204 lab=SEL1B}
+C {lab_pin.sym} 1940 1820 0 0 {name=l205 lab=GAP}
+C {lab_pin.sym} 2060 1800 0 0 {name=l206 lab=RESN}
+C {sky130_stdcells/nand2_1.sym} 2000 2000 0 0 {name=x72 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1940 1980 0 0 {name=l207 lab=SETN}
+C {lab_pin.sym} 1940 2020 0 0 {name=l208 lab=SELN}
+C {lab_pin.sym} 2060 2000 0 0 {name=l209 lab=SEL}
+C {sky130_stdcells/nand2_1.sym} 2000 2200 0 0 {name=x73 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1940 2180 0 0 {name=l210 lab=RESN}
+C {lab_pin.sym} 1940 2220 0 0 {name=l211 lab=SEL}
+C {lab_pin.sym} 2060 2200 0 0 {name=l212 lab=SELN}
 C {sky130_stdcells/inv_1.sym} 2400 0 0 0 {name=x41 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2360 0 0 0 {name=l119 lab=RSTI}
 C {lab_pin.sym} 2440 0 0 0 {name=l120 lab=RSTB}

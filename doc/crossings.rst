@@ -72,18 +72,18 @@ edge_max_ns          2.512    1.49        1.535      3.433      1.22
 first_cycle_ok       1        1           1          1          1         
 gap_max_ns           18.33    14.4        8.847      12.09      14.49     
 gap_min_ns           18.06    14.23       8.679      11.85      14.31     
-idd_ua               4.616    5.845       5.265      3.981      12.16     
+idd_ua               4.622    5.853       5.272      3.986      12.17     
 logic_ok             1        1           1          1          1         
-p1d_lag_ns           4.654    3.604       2.856      2.992      4.119     
+p1d_lag_ns           4.654    3.604       2.857      2.992      4.119     
 p2_before_pa_ns      21.91    17.44       11.05      14.01      18.03     
-p2d_lag_ns           3.404    2.86        2.046      1.736      3.45      
+p2d_lag_ns           3.404    2.859       2.046      1.736      3.45      
 pc_after_capture_ns  4.771    3.697       1.966      2.796      3.679     
 pc_before_s_ns       40.95    36.12       29.96      27.02      44.73     
 pc_ok                1        1           1          1          1         
 retime_ok            1        1           1          1          1         
-s_before_pa_ns       3.94     3.177       2.453      2.262      3.828     
+s_before_pa_ns       3.94     3.178       2.453      2.262      3.828     
 strobe_lead_ns       48.35    43          36.02      30.86      54.61     
-strobe_ns            9.026    7.801       6.965      5.475      10.55     
+strobe_ns            9.025    7.801       6.965      5.475      10.55     
 ===================  =======  ==========  =========  =========  ==========
 
 comp
@@ -92,15 +92,15 @@ comp
 ============  =======  ==========  =========  =========  ==========
 figure        ss_cold  ss_cold_hv  ff_hot_lv  ss_rc_low  ff_rc_high
 ============  =======  ==========  =========  =========  ==========
-gate_cm_v     0.8081   0.9762      0.7971     0.8078     0.9649    
-kick_diff_mv  11.9     15.93       13.75      11.85      17.8      
-kick_mv       38.87    50.12       50.13      36         67.02     
+gate_cm_v     0.8081   0.9761      0.7972     0.8078     0.9649    
+kick_diff_mv  11.97    15.82       13.78      11.89      17.84     
+kick_mv       38.85    50.12       50.12      36         67.03     
 q_ok          1        1           1          1          1         
-t_decide_ns   2.456    0.7277      0.9781     2.474      0.5832    
-t_fall_ns     2.309    0.629       0.8645     2.312      0.5019    
-t_rise_ns     2.456    0.7277      0.9781     2.474      0.5832    
-vcmo_v        0.8098   0.99        0.8075     0.8098     0.9866    
-vin_min_mv    1.064    1.047       0.9437     0.9721     1.042     
+t_decide_ns   2.45     0.7263      0.9826     2.467      0.5936    
+t_fall_ns     2.311    0.6281      0.8613     2.343      0.5092    
+t_rise_ns     2.45     0.7263      0.9826     2.467      0.5936    
+vcmo_v        0.8098   0.99        0.8075     0.8099     0.9866    
+vin_min_mv    1.063    1.045       0.9437     0.9718     1.042     
 ============  =======  ==========  =========  =========  ==========
 
 ncbuf
@@ -125,21 +125,21 @@ adder_g
 ===============  =======  ==========  =========  =========  ==========
 figure           ss_cold  ss_cold_hv  ff_hot_lv  ss_rc_low  ff_rc_high
 ===============  =======  ==========  =========  =========  ==========
-attenuation      0.08845  0.08775     0.07999    0.08168    0.08725   
-capture_gain     1.004    1.006       1.013      1.005      1.008     
-capture_kick_mv  0        0           0          0          -0.0001   
-capture_lead_ns  5.632    4.198       2.395      3.667      4.001     
-g_a              1.004    1.007       1.011      1.005      1.007     
-g_b              1.006    1.001       1.021      1.009      1.014     
-g_b_again        1.004    1           1.011      1.005      1.007     
-gate_drift_pct   7.811    15.69       22.14      8.361      22.61     
-gate_step_mv     -0.2176  -0.153      -0.0604    -0.3633    -0.0769   
-kick_buf_mv      5.158    4.668       6.302      5.76       8.437     
-kick_gate_mv     26.19    22.29       17.33      25.12      17.37     
+attenuation      0.08845  0.08693     0.08005    0.08168    0.08719   
+capture_gain     1.004    1.007       1.013      1.005      1.008     
+capture_kick_mv  0        0           -0.0001    0          0         
+capture_lead_ns  5.631    4.199       2.395      3.668      4.001     
+g_a              1.004    1.002       1.011      1.005      1.007     
+g_b              1.006    1.012       1.021      1.009      1.013     
+g_b_again        1.004    1.004       1.011      1.005      1.007     
+gate_drift_pct   7.81     15.62       22.04      8.347      22.64     
+gate_step_mv     -0.2172  -0.1977     -0.0603    -0.3628    -0.0767   
+kick_buf_mv      5.159    4.645       6.301      5.759      8.433     
+kick_gate_mv     26.19    22.17       17.29      25.12      17.38     
 phases_ok        1        1           1          1          1         
-series_lag_ns    38.09    34.57       28.48      24.13      43.66     
-weight_v         1        0.9913      1.001      1          1         
-weight_x         2.479    2.476       2.553      2.55       2.481     
+series_lag_ns    38.08    34.57       28.48      24.13      43.66     
+weight_v         1        1.011       1          1          1.001     
+weight_x         2.479    2.494       2.551      2.55       2.482     
 ===============  =======  ==========  =========  =========  ==========
 
 settle

@@ -331,7 +331,18 @@ opened and SA closed while P1 was still high, and ZA cleared the wrong
 capacitor. The comparator did not change its decision, so ``flips`` stayed
 at 0, and the code still met its row (0.97 LSB8). The conversion benches now
 save SA and SB and print ``slips``, the cycles in which the two series
-switches did not hand over exactly once, and rows hold it at 0. The cause
-in the solver and a clock generator that leaves it no such freedom are
-still open.
+switches did not hand over exactly once, and rows hold it at 0.
+
+The kit latch (dlxtp_1) holds its state through a clocked inverter and
+leaves two nodes floating between series transistors while its gate is
+closed; after a change of its input one of them sat 0.4 V above the supply
+for tens of nanoseconds. The sel latch is now made of static gates (an
+inverter and four nand2_1 cells, a gated set-reset latch), so every node is
+driven at all times. In the next ``signoff run`` (2026-12-22) no run showed
+a slip, on the three corners, conv128 and the ten mismatch samples, whose
+draws changed with the added devices. Since the solver's state changes are
+chaotic, zero slips in that run is evidence and not proof, and the rows stay
+in place. The other kit latches of the clock generator (the master latch of
+sel, the reset retiming and HOLDB) are unchanged; a change of state in the
+master latch would also show as a slip.
 

@@ -185,10 +185,11 @@ from the schematic.
        conversion benches run at reltol = 1e-4 with ngspice's usual step
        control (``xtrtol`` = 7). No comparator decision has changed in a
        sign-off run since, but the sel retiming latch of the clock
-       generator still took its input with its gate closed in two of the
-       ten 32-cycle mismatch runs of 2026-12-22 (not at reltol = 1e-5,
-       which the CPU budget does not allow); it stays open (see the design
-       failure notes).
+       generator, a kit latch, still took its input with its gate closed
+       in two of the ten 32-cycle mismatch runs of 2026-12-22 (not at
+       reltol = 1e-5, which the CPU budget does not allow). That latch is
+       now made of static gates, and the next sign-off run showed no slip
+       (see the design failure notes).
      - rows ``conv128_flips``, ``conv32_flips`` and ``conv32_flips_mc`` on
        ``flips``, counted from the saved comparator nodes, and
        ``conv128_slips``, ``conv32_slips`` and ``conv32_slips_mc`` on

@@ -23,19 +23,19 @@ code.
 
 The integrator core (`ota` and `intcap`) is drawn and extracted, and every
 bench that holds it simulates its extracted netlists. The rows below come
-from `signoff run signoff/neptic.toml` of 2026-12-22 on the commit that
-brought device bypass and the `slips` figure into the conversion benches (its
-working tree, before the commit), and from `signoff run signoff/ota.toml` and
-`signoff run signoff/intcap.toml` of the same day. Every conversion run
+from the sign-off run of 2026-12-22 on the commit that made the clock
+generator's sel latch of static gates (`.ci/run` in a fresh clone with an
+empty HOME, which runs `signoff run` on `signoff/neptic.toml`,
+`signoff/ota.toml` and `signoff/intcap.toml`). Every conversion run
 starts from a supply ramp and makes its first START 20 us after the ramp.
 
 | row | limit | value | corner | from | status |
 |---|---|---|---|---|---|
 | conv128_mid | <= 2 LSB12 | 0.00 (codes -29487, +29487, 0) | tt | schematic, extracted core, whole circuit with its logic | met |
 | conv32_mid | <= 1.5 LSB8 | 0.00, 0.00, 0.00 (codes -29458, +29458, 0 at each) | tt, ss_cold, ff_hot | as above | met |
-| conv32_mid_mc | <= 1.5 LSB8 | 0.00 to 0.97 | tt, 10 mismatch samples | as above | met |
+| conv32_mid_mc | <= 1.5 LSB8 | 0.00 to 0.65 | tt, 10 mismatch samples | as above | met |
 | conv128_flips, conv32_flips, conv32_flips_mc (the project's rows) | 0 strobes | 0 in every run | tt; tt, ss_cold, ff_hot; 10 samples | as above | met |
-| conv32_slips_mc (the project's row) | 0 cycles | 1 on samples 4 and 10 (read from their fit residual; see `signoff/pending`) | 10 samples | as above | open |
+| conv128_slips, conv32_slips, conv32_slips_mc (the project's rows) | 0 cycles | 0 in every run | tt; tt, ss_cold, ff_hot; 10 samples | as above | met |
 | settle | <= 0.025 % | 0.00020, 0.0070, 0.00043 | tt, ss_cold, ff_hot | extracted ota and intcap | met |
 | ota_pm | >= 60 deg | 88.75, 90.18, 88.82 | tt, ss_cold, ff_hot | extracted ota and intcap | met |
 | cmfb_pm | >= 45 deg | 86.39, 85.86, 86.83 | tt, ss_cold, ff_hot | extracted ota | met |
@@ -52,22 +52,22 @@ the midscale code is exactly 0 and the midscale error exactly 0 at every
 corner. With no held bit A2 is always even, so a 32-cycle code moves in steps
 of 165.5 (0.65 LSB8).
 
-In two of the 130 conversions of the mismatch run the sel retiming latch of
-the clock generator took its new input inside the solver while its gate was
-closed, and the series capacitors swapped after the strobe (Design
-failures, section "Retiming latch changed state inside the conversion
-runs"). At
-reltol = 1e-5 the same run of sample 4 shows no such cycle and its
-+90 % code moves by 331 (4 A2 units). The conversion benches now count these
-cycles as `slips`.
+With the kit latch that retimed sel, two of the 30 conversions of the
+mismatch run had a cycle in which the latch took its new input inside the
+solver while its gate was closed, and the series capacitors swapped after
+the strobe (Design failures, section "Retiming latch changed state inside
+the conversion runs"). The conversion benches now count such cycles as
+`slips`, and the latch is now made of static gates. The mismatch samples
+drew new values with the added devices, so their codes differ from those of
+the run before.
 
 Figures of the same sign-off run that hold no locked row:
 
 | figure | tt | ss_cold | ff_hot | mismatch samples | target |
 |---|---|---|---|---|---|
-| noise-coupling gain fitted to the gate voltages, g_fit (conv32; conv128 at tt) | 1.0025 (1.0021) | 1.0065 | 1.0018 | 0.9846 to 1.0033 | 0.98 to 1.02 |
-| fit residual of the loop equation, fit_rms_mv (conv32; conv128 at tt) | 0.62 (0.34) mV | 0.61 mV | 0.62 mV | 0.66 to 1.53 mV, and 18.0 and 14.9 mV on samples 4 and 10 | |
-| OTA output common mode at the first strobe, cm_start_mv (conv32; conv128 at tt) | 3.83 (3.83) mV | 2.43 mV | 7.09 mV | 0.30 to 9.37 mV | <= 5 mV |
+| noise-coupling gain fitted to the gate voltages, g_fit (conv32; conv128 at tt) | 1.0026 (1.0021) | 1.0065 | 1.0018 | 1.0000 to 1.0052 | 0.98 to 1.02 |
+| fit residual of the loop equation, fit_rms_mv (conv32; conv128 at tt) | 0.62 (0.34) mV | 0.61 mV | 0.61 mV | 0.62 to 1.77 mV | |
+| OTA output common mode at the first strobe, cm_start_mv (conv32; conv128 at tt) | 3.94 (3.96) mV | 2.45 mV | 7.01 mV | 0.85 to 10.96 mV | <= 5 mV |
 
 Block figures without a locked row come from `signoff sim` runs of the named
 bench on 2026-12-22, on the schematic with the extracted core where a bench
@@ -121,11 +121,9 @@ and a planted layout fault (a missing via on one Ci unit,
 `tests/faults/intcap_missing_via.patch`) is caught by LVS. The crossings
 beyond the three corners ran on 2026-12-22 (`make crossings`,
 `doc/crossings.rst`). Still open, with their reasons in `signoff/pending`:
-the retiming latch that can change state inside the solver (slips), the
-behavioural model and its rows, the OpenROAD flow and the logic share of
+the behavioural model and its rows, the OpenROAD flow and the logic share of
 power, the datasheet, the output common mode at the first strobe, the switch
-budget, the noise-coupling gain of capacitor B at ff, 125 C, 1.62 V, and the
-wall time of the sign-off run.
+budget, and the noise-coupling gain of capacitor B at ff, 125 C, 1.62 V.
 
 ## Design
 
@@ -217,10 +215,13 @@ and VCMO.
 
 ## CPU time of the benches
 
-Measured in the `signoff run signoff/neptic.toml` of 2026-12-22 on an 8-core
-machine, one thread a simulation, up to eight simulations at once. It took
-30.5 minutes of wall time and 150 core-minutes (user time of all its
-processes). The times a run are wall times of each simulation in that run.
+`.ci/run` in a fresh clone of the commit before the static sel latch, with an
+empty HOME, took 27.7 minutes of wall time and 140 core-minutes (user and
+system time of all its processes) on an 8-core machine on 2026-12-22. The
+`signoff run signoff/neptic.toml` of the present circuit, before its commit,
+took 27.8 minutes and 144 core-minutes on the same machine. The times a run
+below are wall times of each simulation in the first of these runs, with up
+to eight simulations at once.
 
 | bench | runs | time a run |
 |---|---|---|
@@ -229,17 +230,19 @@ processes). The times a run are wall times of each simulation in that run.
 | power (54 us of the whole circuit from a supply ramp) | 1 (tt) | 4.0 min |
 | settle, ota_pm, cmfb_pm, bias_start | 3 corners each | under 10 s |
 | logic (Icarus) | 1 | under 1 s |
-| planted faults (bias_start at 3 corners, logic) | 2 | 2 s |
+| planted faults (bias_start at 3 corners, logic; the layout fault) | 3 | 2 s each |
 
 The clock edges dominate. A cycle costs about 670 time points while the
 converter idles in reset and about 800 while it converts, most of them in
 the 20 ns after each clock edge, where the kit cells of the clock generator
-switch one after another (about 130 node transitions a cycle). The conversion benches run
-at reltol = 1e-4 with ngspice's usual step control, and with device bypass,
-which skips the model of a transistor whose terminal voltages have not moved
-beyond the tolerances; it leaves the time points and the codes as they were
-and cuts a conv32 run by about 21 %. Trapezoidal integration cut another
-fifth but gave a wrong midscale code, so Gear integration stays. The
-previous sign-off run, without bypass, took 582 core-minutes on the slower
-machine of that morning, and CI's run of that commit did not finish within
-its 120 minutes.
+switch one after another (about 130 node transitions a cycle). The
+conversion benches run at reltol = 1e-4 with ngspice's usual step control,
+and with device bypass, which skips the model of a transistor whose terminal
+voltages have not moved beyond the tolerances. Bypass leaves the time
+points and the codes as they were and cuts a conv32 run by about 21 %.
+Trapezoidal integration cut another fifth but gave a wrong midscale code, so
+Gear integration stays. Machine speed varies: the same conv32 run took 2.3
+times longer on the machine of the morning of 2026-12-22, where the sign-off
+run of the commit before took 582 core-minutes, and CI's run of that commit
+did not finish within its 120 minutes. On 2 cores of the speed measured
+here, the present run would take about 75 minutes.
