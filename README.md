@@ -215,13 +215,13 @@ and VCMO.
 
 ## CPU time of the benches
 
-`.ci/run` in a fresh clone of the commit before the static sel latch, with an
-empty HOME, took 27.7 minutes of wall time and 140 core-minutes (user and
-system time of all its processes) on an 8-core machine on 2026-12-22. The
-`signoff run signoff/neptic.toml` of the present circuit, before its commit,
-took 27.8 minutes and 144 core-minutes on the same machine. The times a run
-below are wall times of each simulation in the first of these runs, with up
-to eight simulations at once.
+`.ci/run` in a fresh clone of the commit that made the sel latch of static
+gates, with an empty HOME, took 25.9 minutes of wall time and 140
+core-minutes (user and system time of all its processes) on an 8-core
+machine on 2026-12-22, and passed (SIGNOFF OPEN for neptic, SIGNOFF PASS for
+ota and intcap). Its figures equal those of the `signoff run` made before
+that commit. The times a run below are wall times of each simulation in the
+sign-off run of the commit before, with up to eight simulations at once.
 
 | bench | runs | time a run |
 |---|---|---|
