@@ -69,9 +69,6 @@ def main():
             f"Run of {today} by ``make crossings`` (tools/crossings.py, which writes this file), on the",
             "schematics of the leaf cells and the extracted integrator core, as signoff/neptic.toml lists",
             "them. Each block's shortest bench ran once at each of these corners:", ""]
-    notes = ["The Row lines quote the table of ``signoff sim``, which words the verdict of every",
-             "simulation run as met on the schematic. Every bench that holds ota or intcap ran on their",
-             "extracted netlists all the same, as in the sign-off run.", ""]
     text += table(["corner", "process, supply, temperature, passives"], [[name, CORNER_TEXT[name]] for name in CORNERS])
     text += [""]
     status = 0
@@ -91,7 +88,9 @@ def main():
             text += table(["figure"] + CORNERS, body) + [""]
         for row in rows(out):
             text += [f"Row: {row[0]}. Limit {row[1]} {row[3]}, worst {row[2]} at {row[4]}: {row[7]}.", ""]
-    text += notes
+    text += ["The Row lines quote the table of ``signoff sim``, which words the verdict of every",
+             "simulation run as met on the schematic. Every bench that holds ota or intcap ran on their",
+             "extracted netlists all the same, as in the sign-off run.", ""]
     with open("doc/crossings.rst", "w", encoding="utf-8") as page:
         page.write("\n".join(text).rstrip() + "\n")
     return status
