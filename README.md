@@ -71,18 +71,18 @@ Figures of the same sign-off run that hold no locked row:
 
 Block figures without a locked row come from `signoff sim` runs of the named
 bench on 2026-12-22, on the schematic with the extracted core where a bench
-holds it, except those marked (2026-12-21), whose cells have not changed
-since the `make blocks` run of that day. The crossings beyond the three
+holds it. The adder, buffer and comparator benches ran with the clock
+generator's static sel latch. The crossings beyond the three
 corners are in `doc/crossings.rst`.
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
-| noise-coupling gain g, capacitors A and B, ideal phases (`adder_g`, 2026-12-21) | 1.004, 1.009 | 1.005, 1.007 | 1.003, 0.995 to 1.005 | 0.98 to 1.02 |
-| weight of the v[n-1] branch / of the x branch (`adder_g`, 2026-12-21) | 1.000 / 2.515 | 1.000 / 2.481 | 1.000 / 2.551 | 1 / 2.5 |
-| buffer gain g_buf (`ncbuf`, 2026-12-21) | 0.9996 | 0.9995 | 0.9994 | 0.997 to 1.003 |
+| noise-coupling gain g, capacitors A and B, with the clock generator's phases (`adder_g`) | 1.005, 1.013 | 1.004, 1.006 | 1.008, 1.016 | 0.98 to 1.02 |
+| weight of the v[n-1] branch / of the x branch (`adder_g`) | 0.999 / 2.514 | 1.000 / 2.479 | 0.999 / 2.552 | 1 / 2.5 |
+| buffer gain g_buf (`ncbuf`) | 0.9996 | 0.9995 | 0.9995 | 0.997 to 1.003 |
 | switch Ron, worst size in use (`tg`, every size at the node it passes) | 21.5 kOhm | 84 kOhm | 13.9 kOhm | plan: <= 5 kOhm (see `signoff/pending`, switch-sizes) |
 | reset offset left on the extracted core (`resid`) | 0.32 mV | 0.26 mV | 0.39 mV | <= 0.8 mV |
-| comparator decision, 1 mV (`comp`, 2026-12-21) | 0.8 ns | 1.4 ns | 0.8 ns | <= 20 ns |
+| comparator decision, 1 mV (`comp`) | 0.8 ns | 2.5 ns | 0.6 ns | <= 20 ns |
 | non-overlap gap (`clkgen`) | 11.3 to 11.4 ns | 18.1 to 18.3 ns | 8.8 to 8.9 ns | 5 to 30 ns |
 | strobe lead before P1 ends (`clkgen`) | 38.5 ns | 48.4 ns | 32.9 ns | >= 25 ns |
 | strobe length (`clkgen`) | 7.2 ns | 9.0 ns | 6.1 ns | |
