@@ -6,9 +6,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ota intcap
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-.PHONY: all netlists layout logic unit convert blocks crossings test clean
+.PHONY: all netlists layout logic model unit convert blocks crossings test clean
 
-all: netlists layout logic
+all: netlists layout logic model
 
 netlists: $(NETLISTS)
 
@@ -19,6 +19,15 @@ logic: build/neptic_ctrl.vvp
 build/neptic_ctrl.vvp: rtl/neptic_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
+
+model: build/model/neptic_model
+
+# the control RTL is clean in Icarus -Wall; Verilator flags its mixed widths
+build/model/neptic_model: rtl/neptic_ctrl.sv model/neptic_model.sv model/neptic_main.cpp
+	@mkdir -p build/model
+	verilator --cc --exe --build -j 2 -O3 -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC \
+	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2" \
+	  --top-module neptic_model -Mdir build/model -o neptic_model $^
 
 # xschem needs its own folder in HOME, and memory undo when many start at once
 build/%.spice: cells/%.sch

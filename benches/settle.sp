@@ -75,5 +75,11 @@ let x_step_v = x_final - x_start
 let err_pct = abs(x_400 - x_final) / abs(x_step_v) * 100
 echo "x_step_v = $&x_step_v"
 echo "err_pct = $&err_pct"
+
+* record of the integrating phase for the datasheet's settling plot
+let x_err = (x - x_final) / x_step_v
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat x x_err
 .endc
 .end

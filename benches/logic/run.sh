@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
-# self-checking bench and reset test of neptic_ctrl in Icarus
+# self-checking bench of neptic_ctrl around the real-number loop, and reset test, in Icarus
 set -euo pipefail
 out="${SIGNOFF_DIR:-build/logic}"
 mkdir -p "$out"
 
-iverilog -g2012 -Wall -o "$out/bench.vvp" rtl/neptic_ctrl.sv benches/logic/loop_model.sv benches/logic/neptic_ctrl_tb.sv
+iverilog -g2012 -Wall -s neptic_ctrl_tb -o "$out/bench.vvp" rtl/neptic_ctrl.sv model/neptic_model.sv benches/logic/neptic_ctrl_tb.sv
 iverilog -g2012 -Wall -o "$out/reset.vvp" rtl/neptic_ctrl.sv benches/logic/reset_tb.sv
 
 # each run must print its figure, or the bench fails

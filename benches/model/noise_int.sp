@@ -1,0 +1,164 @@
+ota noise and gain in the integrating phase, and the sampling noise of cs
+.option reltol=1e-5 vntol=1e-8 method=gear
+
+* supplies, bias and references
+vdda vdda 0 {vdd}
+vdd vdd 0 {vdd}
+vrefs vrefs 0 {vref}
+rref vrefs vref 10 noisy=0
+cref vref 0 100n
+xbias vdd 0 ibo ibb vcmi vcmo bias
+
+* ncbuf's bias diode on ibb
+xloadb ibb ibb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* zero input, u = 0
+vinps inps 0 0.4 ac 1
+rinp inps inp 1k noisy=0
+cinp inp 0 2p
+vinns inns 0 0.4
+rinn inns inn 1k noisy=0
+cinn inn 0 2p
+
+* phases: a reset cycle from t = 0, then p2 with dn from 516 ns; the dc values hold p2 for the ac
+vp1 p1s 0 dc 0 pwl(0 {vdd} 498n {vdd} 500n 0)
+vp1b p1bs 0 dc {vdd} pwl(0 0 498n 0 500n {vdd})
+vp1d p1ds 0 dc 0 pwl(0 {vdd} 501n {vdd} 503n 0)
+vp1db p1dbs 0 dc {vdd} pwl(0 0 501n 0 503n {vdd})
+vp2 p2s 0 dc {vdd} pwl(0 0 513n 0 515n {vdd})
+vp2b p2bs 0 dc 0 pwl(0 {vdd} 513n {vdd} 515n 0)
+vdn dns 0 dc {vdd} pwl(0 0 513n 0 515n {vdd})
+vdnb dnbs 0 dc 0 pwl(0 {vdd} 513n {vdd} 515n 0)
+vdp dps 0 0
+vdpb dpbs 0 {vdd}
+vrst rsts 0 dc 0 pwl(0 {vdd} 480n {vdd} 482n 0)
+vrstb rstbs 0 dc {vdd} pwl(0 0 480n 0 482n {vdd})
+rp1 p1s p1 100
+rp1b p1bs p1b 100
+rp1d p1ds p1d 100
+rp1db p1dbs p1db 100
+rp2 p2s p2 100
+rp2b p2bs p2b 100
+rdn dns dn 100
+rdnb dnbs dnb 100
+rdp dps dp 100
+rdpb dpbs dpb 100
+rrst rsts rst 100
+rrstb rstbs rstb 100
+
+* ota side of the break: adder load, output wiring and a replica of the ci and cs network
+xota vdda 0 sump sumn ap an vcmo ibo p1 p1b p2 p2b ota
+cloadp ap 0 0.15p
+cloadn an 0 0.15p
+crepp ap repp 1p
+crepn an repn 1p
+csrp repp 0 0.45p
+csrn repn 0 0.45p
+
+* loop break, a short in the transient and the operating point, open in ac
+lbrkp ap bp 1e-12
+lbrkn an bn 1e-12
+cbrkp bp injp 1e-18
+cbrkn bn injn 1e-18
+vinjp injp 0 dc 0 ac 0.5
+vinjn injn 0 dc 0 ac 0.5 180
+
+* network side
+xcap vdd 0 inp inn vref vcmi sump sumn bp bn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
+
+* the cmfb node and the output common mode have no dc path: they start from their references
+* through switches that open at 20 ns. for the operating point each capacitor-only node is held
+* by the transient's charge on its capacitor (ci, or the cmfb sense capacitors) through a fixture
+* that is a short at dc and open in ac
+.model swfix sw(vt=0.5 vh=0.1 ron=1 roff=1e18)
+vhold hold 0 dc 1 pwl(0 0 1u 0)
+vboth both 0 dc 1 pwl(0 1 20n 1 21n 0)
+vstart start 0 dc 0 pwl(0 1 20n 1 21n 0)
+sfcb xota.cmfb xota.bn start 0 swfix
+sfop ap vcmo start 0 swfix
+sfon an vcmo start 0 swfix
+vfsn bp fsn dc {0.25*vdd}
+lfsn fsn fsn1 1e-9
+sfsn fsn1 sumn hold 0 swfix
+vfsp bn fsp dc {0.25*vdd}
+lfsp fsp fsp1 1e-9
+sfsp fsp1 sump hold 0 swfix
+ecm outcm 0 vol='(v(ap) + v(an)) / 2'
+vfcm outcm fcm dc {0.25*vdd}
+lfcm fcm fcm1 1e-9
+sfcm fcm1 xota.cmfb hold 0 swfix
+sfrp repp frp1 both 0 swfix
+lfrp frp1 vcmi 1e-9
+sfrn repn frn1 both 0 swfix
+lfrn frn1 vcmi 1e-9
+
+* probes: differential voltage across ci and across cs
+ecip cip 0 bp sumn 1
+ecin cin 0 bn sump 1
+ecsp csp 0 xcap.tp xcap.bp 1
+ecsn csn 0 xcap.tn xcap.bn 1
+
+.control
+* klu breaks .noise, so this deck stays on the sparse solver
+save v(ap) v(an) v(bp) v(bn) v(sump) v(sumn) v(xota.cmfb) v(xota.fa) v(xota.fb)
+tran 0.5n 2.5u
+let n = length(time) - 1
+let end_ap = v(ap)[n]
+let end_an = v(an)[n]
+let ci_p = v(bp)[n] - v(sumn)[n]
+let ci_n = v(bn)[n] - v(sump)[n]
+let cc = (v(ap)[n] + v(an)[n]) / 2 - v(xota.cmfb)[n]
+alter vfsn dc = ci_p
+alter vfsp dc = ci_n
+alter vfcm dc = cc
+foreach fixture lfsp lfsn lfcm lfrp lfrn
+  alter $fixture = 1e12
+end
+
+* integrating phase, loop closed; the replica of the network is taken off the output
+alter crepp = 1e-18
+alter crepn = 1e-18
+op
+let err = max(abs(v(ap) - tran1.end_ap), abs(v(an) - tran1.end_an))
+let err = max(err, abs(v(sump) - tran1.v(sump)[tran1.n]))
+let err = max(err, abs(v(sumn) - tran1.v(sumn)[tran1.n]))
+let op_check_mv = err * 1000
+echo "op_check_mv = $&op_check_mv"
+delete all
+noise v(cip, cin) vinps dec 20 1k 10g
+wrdata @OUT@_ci noise1.onoise_spectrum
+
+* sampling phase: p1 and p1d on, p2 and the dac off
+alter vp1 dc = @VDD@
+alter vp1b dc = 0
+alter vp1d dc = @VDD@
+alter vp1db dc = 0
+alter vp2 dc = 0
+alter vp2b dc = @VDD@
+alter vdn dc = 0
+alter vdnb dc = @VDD@
+noise v(csp, csn) vinps dec 20 1k 10g
+wrdata @OUT@_cs noise3.onoise_spectrum
+
+* open-loop gain as in ota_pm, phases back in p2
+alter vp1 dc = 0
+alter vp1b dc = @VDD@
+alter vp1d dc = 0
+alter vp1db dc = @VDD@
+alter vp2 dc = @VDD@
+alter vp2b dc = 0
+alter vdn dc = @VDD@
+alter vdnb dc = 0
+alter crepp = 1p
+alter crepn = 1p
+alter lbrkp = 1e12
+alter lbrkn = 1e12
+alter cbrkp = 1
+alter cbrkn = 1
+ac dec 10 1 10
+let aota = (v(ap) - v(an)) / (v(sump) - v(sumn))
+let gain_db = db(aota[0])
+echo "ota_gain_db = $&gain_db"
+.endc
+.end
