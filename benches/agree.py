@@ -86,7 +86,8 @@ def transistor_codes(folder):
             f".include {os.environ['SIGNOFF_NETLIST']}"]
     deck += [line.replace("$ROOT", str(ROOT)) for line in body[1:]]
     (folder / "conv32.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     text = run(["ngspice", "-b", "conv32.sp"], folder, "run.log")
     figures = strobes.figures(str(folder / "strobes.dat"))
     return conversion_error.read_codes(text), figures

@@ -36,29 +36,20 @@ def figure(caption):
     return plot, axes
 
 
-def inl_plot(spec, run):
-    data = read_csv(spec / "model" / "tt" / "ramp_inl.csv", ("code", "inl_lsb"))
+def model_plot(spec, run, record, columns, labels, output, scale=None, limit=None):
+    data = read_csv(spec / "model" / "tt" / record, columns)
     plot, axes = figure(f"behavioural model, tt block parameters, {run}")
-    axes.plot(data["code"], data["inl_lsb"], linewidth=0.6)
-    axes.axhline(2, color="r", linewidth=0.6)
-    axes.axhline(-2, color="r", linewidth=0.6)
-    axes.set_xlabel("12-bit code")
-    axes.set_ylabel("INL (LSB12)")
-    axes.set_title("INL after endpoint correction, 128 cycles, ramp histogram")
+    x = data[columns[0]][1:] / scale(data[columns[0]]) if scale else data[columns[0]]
+    y = data[columns[1]][1:] if scale else data[columns[1]]
+    axes.plot(x, y, linewidth=0.6)
+    if limit:
+        axes.axhline(limit, color="r", linewidth=0.6)
+        axes.axhline(-limit, color="r", linewidth=0.6)
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(labels[2])
     plot.tight_layout(rect=(0, 0.04, 1, 1))
-    plot.savefig(DOC / "model_inl.png")
-
-
-def spectrum_plot(spec, run):
-    data = read_csv(spec / "model" / "tt" / "sine_spectrum.csv", ("bin", "power_dbfs"))
-    plot, axes = figure(f"behavioural model, tt block parameters, {run}")
-    bins = data["bin"]
-    axes.plot(bins[1:] / (2 * bins[-1]), data["power_dbfs"][1:], linewidth=0.5)
-    axes.set_xlabel("frequency / conversion rate")
-    axes.set_ylabel("power (dBFS)")
-    axes.set_title("-1 dBFS sine, 128 cycles, thermal noise on")
-    plot.tight_layout(rect=(0, 0.04, 1, 1))
-    plot.savefig(DOC / "model_spectrum.png")
+    plot.savefig(DOC / output)
 
 
 def settle_plot(spec, run):
@@ -88,8 +79,13 @@ def main(argv):
     if len(argv) != 3:
         raise SystemExit(__doc__)
     spec = pathlib.Path(argv[1])
-    inl_plot(spec, argv[2])
-    spectrum_plot(spec, argv[2])
+    model_plot(spec, argv[2], "ramp_inl.csv", ("code", "inl_lsb"),
+               ("12-bit code", "INL (LSB12)", "INL after endpoint correction, 128 cycles, ramp histogram"),
+               "model_inl.png", limit=2)
+    # the spectrum leaves out DC, with frequency as a share of the conversion rate
+    model_plot(spec, argv[2], "sine_spectrum.csv", ("bin", "power_dbfs"),
+               ("frequency / conversion rate", "power (dBFS)", "-1 dBFS sine, 128 cycles, thermal noise on"),
+               "model_spectrum.png", scale=lambda bins: 2 * bins[-1])
     settle_plot(spec, argv[2])
 
 
