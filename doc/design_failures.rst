@@ -346,3 +346,32 @@ in place. The other kit latches of the clock generator (the master latch of
 sel, the reset retiming and HOLDB) are unchanged; a change of state in the
 master latch would also show as a slip.
 
+
+Noise deck started from a false operating point
+-----------------------------------------------
+The first deck for the noise at the comparator's gates held the
+capacitor-only nodes of the adder through 1 TOhm. The operating point did not
+converge, ngspice fell back to a transient start, and the two gates sat
+40 mV apart, so ``.noise`` was taken about a point the circuit never has.
+With 1 GOhm the leakage at ff_hot moved them by 90 mV. The deck now uses
+100 MOhm, whose noise above 500 kHz is about 3 uV rms a node, and the model
+bench stops when a gate sits more than 20 mV from VCMO (9 mV at ff_hot).
+
+Device bypass moved the noise-coupling gain
+-------------------------------------------
+The model bench's adder run takes most of its CPU time, so it was tried
+with device bypass, as the conversion benches use. g moved by 0.004 to
+0.005, which is a tenth of the window's half-width, so the adder run goes
+without bypass. It runs at reltol = 1e-4 instead of the 1e-5 of
+``adder_g``, which reads g about 0.001 lower at tt (1.0043 and 1.0127
+against 1.0053 and 1.0133).
+
+Thermal noise entered where the loop shapes it
+----------------------------------------------
+The first model added the whole input-referred noise to u at the adder only.
+There the loop shapes it like the quantization error, so 0.2 LSB12 of noise
+a cycle left the SNDR at 74.1 dB. Noise of the sampling on Cs and of the
+integrating OTA enters the integrator's input and leaves the loop unshaped,
+so the model carries it apart (``noise_x``, 0.10 to 0.13 LSB12 after
+decimation), next to the adder's own noise (``noise_u``) and the noise at
+the comparator's gates (``noise_z``).

@@ -35,13 +35,16 @@ First review
        70 dB.
      - blocks model_inl, model_sndr
      - Window 0.98 <= g <= 1.02.
-     - ``tests/test_model.py`` (SQNR against g), ``adder_g``
+     - ``tests/test_model.py`` (SQNR against g), ``adder_g``, and the model
+       bench, which simulates g of each capacitor at every corner and runs
+       the real-number model with it (``model_inl``, ``model_sndr``)
    * - DR3
      - The stretch 74 dB is out of reach with the plain weights (74.1 dB with
        no noise at all).
      - stretch row unmet
      - None within these weights. An optimal decimation filter is the route.
-     - ``model_sndr_stretch`` (pending with the model bench)
+     - ``model_sndr_stretch``, printed by the model bench (73.2 dB at tt in
+       the sign-off run, below its 74 dB)
    * - DR4
      - Standard-Vt transmission gates have a dead band near mid-supply at
        ss_cold, where VREF, VCMO and the OTA outputs sit.
@@ -83,7 +86,8 @@ First review
      - The transients may not fit the CI time.
      - costs margin
      - A CPU budget for each bench, faults aimed at short rows, power from 20
-       cycles.
+       cycles, and the model's long records in Verilator (about 7 s of CPU
+       for the ramp and the sine together).
      - README table of CPU time
    * - DR11
      - Truncated codes put the endpoint line half a code off.
@@ -223,8 +227,8 @@ from the schematic.
        PA follows P1D, so it rises 11 to 22 ns after P2 falls and falls 2.3
        to 4 ns after the series switch opens; the v[n-1] branch closes with
        the capture. ``adder_g`` runs with the generated phases and reads g
-       1.004 to 1.016 on the schematic. The whole-circuit g_fit of the
-       changed clock generator is still to be read (``signoff/pending``).
+       1.004 to 1.016 on the schematic, and the whole circuit fits g_fit =
+       1.0000 to 1.0065 over the corners and the mismatch samples.
      - ``clkgen`` (``pc_after_capture_ns``, ``pc_before_s_ns``,
        ``s_before_pa_ns``, ``p2_before_pa_ns``); ``adder_g``; ``g_fit``
        printed by the conversion benches
@@ -284,6 +288,7 @@ from the schematic.
    * - CH2
      - A hold raised by the logic would be retimed into cycle 1.
      - blocks the conversion rows
-     - The gate is made in the clock generator, and the logic bench's loop
-       model zeroes v[n-1] only in the first cycle.
+     - The gate is made in the clock generator, and the real-number model
+       in the logic bench zeroes v[n-1] only in the first cycle, so that a
+       gated cycle one cycle late fails the bench.
      - logic bench

@@ -1,0 +1,227 @@
+# Neptic datasheet
+
+Neptic is a 12-bit incremental delta-sigma ADC for one housekeeping channel of
+a SKY130 power-management chip. It converts one differential sample from reset
+in 128 clock cycles (12 bits) or, with FAST high, in 32 cycles (8 bits), and
+returns a 16-bit two's complement code. A first-order loop with noise coupling
+shapes the quantization error by (1 - z^-1)^2, and a direct input branch
+keeps the signal out of the integrator, so that the linearity does not rest on
+the integrator's gain or swing. The supply is 1.62 to 1.98 V, the temperature
+range -40 to 125 C, the clock 1 MHz and the reference 0.8 V.
+
+## Block diagram
+
+```
+ INP,INN --+--[intcap: Cs, DAC, Ci]--[ota]-- x --+
+           |                                      [adder]-- N --[Ca | Cb]-- G --[comp]-- v --+--> neptic_ctrl --> DOUT, DRDY, BUSY, OVR
+           +--------- direct branch (Cu) ---------+           ^      |                       |
+           VREF,VSS -- v[n-1] branch (Cv) --------+           |   [ncbuf] (captures G)       |
+           VREF,VSS <-- DAC level chosen by v[n] --------------------------------------------+
+ CLK --[clkgen]--> phases, strobe, switch controls      VDD --[bias + start-up]--> IBO, IBB, VCMI, VCMO
+```
+
+| block | function |
+|---|---|
+| intcap | input sampling on Cs (bottom plate), DAC on the same Cs, integrating capacitor Ci, reset switches; drawn, common centroid |
+| ota | folded-cascode OTA with switched-capacitor common-mode feedback; drawn |
+| adder | passive adder: direct branch, integrator branch, v[n-1] branch and two noise-coupling capacitors a half |
+| ncbuf | unity-gain buffer that copies the comparator input onto the capturing noise-coupling capacitor |
+| comp | StrongARM comparator with an SR latch |
+| clkgen | non-overlapping phases, the strobe and the retimed reset and capacitor select, from CLK (kit cells) |
+| bias | beta multiplier with start-up, VCMI and VCMO |
+| neptic_ctrl | conversion control and decimation (sky130_fd_sc_hd, placed and routed) |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | input | 0.8 V reference against VSS |
+| INP, INN | input | differential input, +-0.6 V full scale (u = (INP - INN)/VREF, +-0.75), common mode 0.4 V |
+| CLK | input | 1 MHz, 50 % duty |
+| RST_N | input | asynchronous reset of the logic, active low |
+| START | input | a rising edge, sampled by CLK, starts a conversion; one during a conversion restarts it; held high, it starts one |
+| FAST | input | taken at START: 0 for 128 cycles and 12 bits, 1 for 32 cycles and 8 bits |
+| DOUT[15:0] | output | two's complement, left-justified, +32767 at +0.6 V; the 12-bit code is DOUT[15:4], the 8-bit code DOUT[15:8]; held until the next result |
+| DRDY | output | high for one CLK cycle when DOUT is new |
+| BUSY | output | high from the sampled START until DRDY |
+| OVR | output | with DRDY: the result was clipped to full scale |
+
+## Conversion timing
+
+Every conversion starts from reset. The rising CLK edge that samples START
+raises BUSY and requests the reset. The clock generator retimes the request
+by one cycle, so that the analog reset changes only between the end of P2 and
+the start of P1. In the reset cycle the summing nodes and the noise-coupling
+capacitors are cleared and the OTA's common mode is restored. In the first
+cycle after it the v[n-1] branch is held off, so no bit is carried into the
+conversion. M cycles follow (128, or 32 with FAST high), and DOUT, DRDY and
+OVR change M + 3 CLK cycles after the edge that sampled START (131 us or
+35 us at 1 MHz). BUSY falls with DRDY. A new START may come at any time. One
+during a conversion abandons it, and no DRDY is given for it.
+
+| CLK cycle after the sampled START | activity |
+|---|---|
+| 0 | BUSY rises, the logic requests the reset |
+| 1 | analog reset (retimed request) |
+| 2 to M + 1 | M conversion cycles; A1 += v, A2 += A1 at each rising edge |
+| M + 2 | A2 scaled to DOUT, rounded and clipped |
+| M + 3 | DOUT, OVR and DRDY change; BUSY falls |
+
+In each cycle CLK high is the sampling phase (P1) and CLK low the integrating
+phase (P2). The comparator is strobed 33 to 48 ns before P1 ends, and the
+non-overlap gap between the phases is 8.8 to 18.3 ns over the corners (the
+clkgen bench, `signoff sim` at each corner on 2026-12-22, schematic).
+
+Between conversions, and while RST_N is low, the integrator is held in reset
+and the comparator is not strobed. DOUT keeps the last result. RST_N clears
+DOUT, DRDY, BUSY and OVR at once.
+
+## Power-up
+
+The bias cell starts by itself and precharges VCMI and VCMO. The first START
+may come 20 us after the end of a supply ramp of up to 10 us, with RST_N
+released at least one CLK cycle before it. This is what every conversion
+bench does: VDD ramps from 0 V in 10 us, RST_N rises 2 us after the ramp and
+the first START comes 20.2 us after it. An earlier START has not been
+simulated.
+
+## Performance
+
+Every figure in this section comes from one run, `signoff run
+signoff/neptic.toml` on commit 4bd79ca of 2026-12-22 (the sign-off run),
+unless its row says otherwise. Its verdict was SIGNOFF PASS. "Extracted core"
+means that the OTA and the integrator network (`ota`, `intcap`) are
+simulated from their extracted layout and the other blocks from their
+schematics. Model figures come from the real-number model with the block
+parameters that the same run simulated at that corner.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| conv128_mid, midscale error at 128 cycles | <= 2 LSB12 | 0.00 | | | whole circuit with its logic, extracted core |
+| conv32_mid, midscale error at 32 cycles | <= 1.5 LSB8 | 0.00 | 0.00 | 0.00 | as above |
+| conv32_mid_mc, 10 mismatch samples | <= 1.5 LSB8 | 0.00 to 0.65 | | | as above |
+| settle, error 400 ns into the integrating phase | <= 0.025 % | 0.00020 | 0.0070 | 0.00043 | extracted core |
+| ota_pm, differential phase margin | >= 60 deg | 88.75 | 90.18 | 88.82 | extracted core |
+| cmfb_pm, common-mode phase margin | >= 45 deg | 86.39 | 85.86 | 86.83 | extracted core |
+| bias_start, current error 20 us after a 10 us ramp | <= 1 % | 0.00020 | 0.00014 | 0.00017 | schematic |
+| model_inl, INL at 128 cycles after endpoint correction | <= 2 LSB12 | 0.68 | 0.72 | 0.72 | model |
+| model_sndr, SNDR at -1 dBFS, 128 cycles, thermal noise on | >= 70 dB | 73.18 | 73.75 | 72.55 | model |
+| model_sndr_stretch (stretch row) | >= 74 dB | 73.18 | | | model |
+| agree, largest difference of the 8-bit codes | <= 2 codes | 0 | 0 | 0 | model against the whole circuit |
+| power at 1 MHz, converting | <= 180 uW | 85.1 | | | analog 74.8 uW from the whole circuit (schematic, extracted core), logic 10.3 uW from the routed netlist |
+| logic_bench, failures of the self-checking bench | 0 | 0 | | | logic in Icarus around the model |
+| logic_reset, unknown output bits after reset | 0 | 0 | | | logic in Icarus |
+| flow_violations, left after detailed routing | 0 | 0 | | | OpenROAD-flow-scripts, sky130_fd_sc_hd |
+| flow_slack_slow, worst setup or hold slack, 5 % derate | >= 0 ns | 0.78 (ss, -40 C, 1.60 V) | | | routed logic with its parasitics |
+| flow_slack_fast, worst setup or hold slack, 5 % derate | >= 0 ns | 0.20 (ff, -40 C, 1.95 V) | | | routed logic with its parasitics |
+
+The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high
+resistors and capacitors) and ff_hot (ff, 125 C, 1.98 V, low resistors and
+capacitors). The transistor conversions read -29487, +29487 and 0 at 128
+cycles and -29458, +29458 and 0 at 32 cycles at every corner. Offset and
+gain error are not trimmed and bind nothing. The three-point error is taken
+after endpoint correction through the codes at -90 % and +90 % of full
+scale. The power comprises the analog supply and reference currents over
+20 converting cycles and the logic's internal, switching and leakage power
+at the typical corner with the switching activity of a gate-level run of
+the routed netlist through a 128-cycle and a 32-cycle conversion. In that
+run the bit comes from a first-order loop of a constant input written in
+the testbench, not from the real-number model.
+
+## Block parameters of the model
+
+The model runs the loop once a cycle, with x the integrator's output and z
+the adder's output in the adder's own terms, both in units of VREF:
+
+    z[n]   = k x[n] + u[n] + nu[n] - c v[n-1] + g z[n-1] + nz[n]
+    v[n]   = +1 if z[n] > offset, else -1
+    x[n+1] = p x[n] + a (u[n] + nx[n] - d v[n])
+
+g is g_a when noise-coupling capacitor A is in series and g_b for B. The
+decimation is the logic's own (`rtl/neptic_ctrl.sv`). Each parameter is
+simulated at the corner from the blocks, in the sign-off run: k, c, g_a and
+g_b from three transients of the adder with the clock generator, the
+buffer and the comparator; a and d from ten cycles of the extracted
+integrator; p from the OTA's DC gain (p = 1/(1 + a/A0)); the offset from a
+slow ramp on the comparator; the noise from `.noise` of each phase's
+network.
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| a, integrator step | 0.3959 | 0.3963 | 0.3951 |
+| k, weight of the integrator branch | 2.513 | 2.479 | 2.552 |
+| ab = a k | 0.9947 | 0.9825 | 1.0083 |
+| c, weight of the v[n-1] branch | 0.9987 | 1.0003 | 0.9998 |
+| d, DAC gain | 1.0000 | 0.9999 | 1.0001 |
+| g_a, g_b, noise-coupling gain | 1.0043, 1.0127 | 1.0037, 1.0062 | 1.0078, 1.0166 |
+| OTA gain in its integrating configuration | 64.06 dB | 64.28 dB | 58.98 dB |
+| p, integrator leak | 0.99975 | 0.99976 | 0.99956 |
+| comparator threshold (offset referred to z) | 0.034 mV (5.1e-4) | 0.034 mV (4.9e-4) | 0.035 mV (5.4e-4) |
+| adder attenuation | 0.0838 | 0.0884 | 0.0803 |
+| noise_x, integrator input, rms a cycle | 3.65e-4 | 2.97e-4 | 4.58e-4 |
+| noise_u, adder input, rms a cycle | 1.64e-3 | 1.38e-3 | 1.99e-3 |
+| noise_z, comparator gates, rms a cycle | 8.16e-3 | 6.21e-3 | 1.01e-2 |
+| thermal noise after decimation at 128 cycles | 0.105 LSB12 | 0.085 LSB12 | 0.132 LSB12 |
+
+ngspice has no periodic noise analysis, so the noise is an estimate: the
+stationary `.noise` of each phase's network, integrated and taken as one
+sample a cycle. Noise that enters the integrator's input (the sampling on
+Cs and the integrating OTA) leaves the loop unshaped and makes up most of
+the total (0.100 of 0.105 LSB12 at tt). Noise at the adder and at the
+comparator's gates is shaped by the loop. The comparator's own noise is not
+included, because a latch has no small-signal operating point. The corners
+run without mismatch, so the offset is the nominal comparator's threshold.
+
+The OTA's gain at ff_hot is 1 dB under the plan's 60 dB. The model rows at
+ff_hot are met with that corner's leak (p = 0.99956).
+
+## Stretch row
+
+The stretch row asks for 74 dB at tt. The model reads 73.18 dB. With no
+noise at all the loop's plain decimation weights give 74.1 dB, so the
+0.105 LSB12 of thermal noise and the block errors leave no room. An optimal
+decimation filter is the route to it, and it is not built.
+
+## Open items
+
+These items of the plan hold no locked row and stay open, with their
+reasons in `signoff/pending`:
+
+- The OTA's output common mode at the first strobe of a conversion reads
+  3.94 (tt), 2.45 (ss_cold) and 7.01 mV (ff_hot), and up to 10.96 mV on the
+  mismatch samples, against 5 mV.
+- Most switch sizes miss the plan's 5 kOhm at ss_cold, while settle and the
+  conversions are met with them.
+- At ff, 125 C, 1.62 V, a crossing beyond the three corners, capacitor B's
+  noise-coupling gain reads 1.021 against the 0.98 to 1.02 window. The
+  whole circuit has not been run there.
+- The OTA's gain at ff_hot is 58.98 dB against 60 dB.
+- The comparator gate's common mode has been run over 128 cycles on
+  transistors at tt only.
+
+## Planted faults
+
+Each fault is a patch that the sign-off applies to a copy of the design. It
+must turn the named row from met to missed.
+
+| fault | slip | caught by |
+|---|---|---|
+| `bias_startup_sense` | the start-up sense transistor of the bias cell takes its gate from the wrong node, so the core can stay at zero current | `bias_start` |
+| `ncbuf_miller_size` | both Miller capacitors of the noise-coupling buffer drawn 35 um square instead of 13 um, about seven times too large | `model_sndr`: g_b falls to 0.817 at ss_cold, where the model reads 67.3 dB and 2.75 LSB12 (0.896 and 70.7 dB at tt) |
+| `intcap_missing_via` | a via left out on one Ci unit of the drawn integrator network | LVS of `intcap` |
+| `logic_a1_kept` | the logic clears A2 but not A1 between conversions | `logic_bench` |
+
+## Plots
+
+The first three were made by `tools/datasheet_plots.py` from the sign-off
+run of 4bd79ca. The layouts were drawn by `layout/plot.py` from the GDS that
+`make layout` builds.
+
+| plot | content |
+|---|---|
+| ![INL](model_inl.png) | model INL against the 12-bit code at tt, from a ramp of 68 conversions a code |
+| ![spectrum](model_spectrum.png) | model spectrum of a -1 dBFS sine at tt, 4096 conversions, 67 periods, rectangular window |
+| ![settling](settle.png) | extracted integrator's settling error after the integrating phase opens, at each corner |
+| ![ota](ota_layout.png) | drawn OTA |
+| ![intcap](intcap_layout.png) | drawn integrator network |
