@@ -234,13 +234,16 @@ simulated).
 
 ## CPU time of the benches
 
-`signoff run signoff/neptic.toml` on commit 4bd79ca took 33.4 minutes of
-wall time and 198 core-minutes (user time of all its processes) on an
-8-core machine on 2026-12-22. The two configurations of the drawn core add
-about 2 core-minutes and the build and unit tests about 1, so a whole CI
-run sits at the project's ceiling of 200 core-minutes, which keeps a 2-core
-machine of this speed inside CI's 120 minutes. The times a run below are wall
-times of each run in that sign-off run, with up to eight runs at once.
+`.ci/run` in a fresh clone of d3ccbd3 with an empty HOME took 29.9 minutes
+of wall time and 184 core-minutes (user and system time of all its
+processes) on an 8-core machine on 2026-12-22, and passed with SIGNOFF PASS
+for neptic, ota and intcap. Its figures equal those of the `signoff run` of
+4bd79ca, which took 33.4 minutes and 198 core-minutes for
+`signoff/neptic.toml` alone on the same machine. That is within the project's
+ceiling of 200 core-minutes, which keeps a 2-core machine of this speed
+inside CI's 120 minutes, but with little margin. The times a run below are
+wall times of each run in the `signoff run` of 4bd79ca, with up to eight
+runs at once.
 
 | bench | runs | time a run |
 |---|---|---|
@@ -269,4 +272,4 @@ points and the codes as they were and cuts a conv32 run by about 21 %.
 Trapezoidal integration cut another fifth but gave a wrong midscale code, so
 Gear integration stays. Machine speed varies: the same conv32 run took 2.3
 times longer on the machine of the morning of 2026-12-22. On 2 cores of the
-speed measured here, the present run would take about 100 minutes.
+speed measured here, the present run would take about 95 minutes.
