@@ -15,7 +15,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
 import conversion_error  # noqa: E402
+import params  # noqa: E402
 import strobes  # noqa: E402
 
 FULL_SCALE = 0.75
@@ -78,17 +80,14 @@ def block_parameters(folder):
 
 
 def transistor_codes(folder):
-    # the conv32 deck with the corner's models and cells, which a command bench includes itself
+    # the conv32 deck, run as the block simulations run theirs: with the corner's models and cells
     folder.mkdir(parents=True, exist_ok=True)
-    body = (ROOT / "benches/conv32.sp").read_text().splitlines()
-    deck = [body[0],
-            f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}"]
-    deck += [line.replace("$ROOT", str(ROOT)) for line in body[1:]]
-    (folder / "conv32.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    text = run(["ngspice", "-b", "conv32.sp"], folder, "run.log")
+    runner = params.Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    deck = (ROOT / "benches/conv32.sp").read_text().replace("$ROOT", str(ROOT))
+    try:
+        text = runner.run("conv32", deck, {})
+    except params.SimulationError as problem:
+        raise AgreeError(str(problem)) from None
     figures = strobes.figures(str(folder / "strobes.dat"))
     return conversion_error.read_codes(text), figures
 

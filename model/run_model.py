@@ -20,18 +20,8 @@ from model import linearity  # noqa: E402
 KEYS = ("a", "k", "c", "d", "g_a", "g_b", "p", "offset", "noise_u", "noise_x", "noise_z")
 NOISE_KEYS = ("noise_u", "noise_x", "noise_z")
 
-SOURCES = ("rtl/neptic_ctrl.sv", "model/neptic_model.sv", "model/neptic_main.cpp")
 BUILD = ROOT / "build" / "model"
 BINARY = BUILD / "neptic_model"
-
-# the control RTL is clean in Icarus -Wall; Verilator flags its mixed widths
-VERILATOR = [
-    "verilator", "--cc", "--exe", "--build", "-j", "2", "-O3",
-    "-Wno-WIDTHEXPAND", "-Wno-WIDTHTRUNC",
-    "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2",
-    "--top-module", "neptic_model", "-Mdir", str(BUILD), "-o", "neptic_model",
-    *SOURCES,
-]
 
 FULL_SCALE = 0.75
 CODE_WIDTH = FULL_SCALE / 2048
@@ -73,14 +63,12 @@ def load_parameters(path):
 
 
 def build():
-    # benches of several corners can start together, so one build at a time
+    # benches of several corners can start together, so one build at a time; the Makefile's rule
+    # knows when the binary is stale
     BUILD.mkdir(parents=True, exist_ok=True)
     with open(BUILD / "build.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        newest = max((ROOT / source).stat().st_mtime for source in SOURCES)
-        if BINARY.exists() and BINARY.stat().st_mtime >= newest:
-            return
-        result = subprocess.run(VERILATOR, cwd=ROOT, capture_output=True, text=True)
+        result = subprocess.run(["make", "-C", str(ROOT), "model"], capture_output=True, text=True)
         if result.returncode != 0 or not BINARY.exists():
             sys.stderr.write(result.stdout[-4000:] + result.stderr[-4000:])
             raise ModelError("verilator build failed")
