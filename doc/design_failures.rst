@@ -375,3 +375,20 @@ integrating OTA enters the integrator's input and leaves the loop unshaped,
 so the model carries it apart (``noise_x``, 0.10 to 0.13 LSB12 after
 decimation), next to the adder's own noise (``noise_u``) and the noise at
 the comparator's gates (``noise_z``).
+
+Agreement run stopped on a model check at ss_cold
+-------------------------------------------------
+The agreement bench first wrote its own copy of the conv32 deck and ngspice
+settings. At ss_cold ngspice stopped at the parameter check of a binned PMOS
+model in the bias cell (Pclm negative) and ran no transient, while the
+sign-off's own decks pass with the kit's settings (``ngbehavior=hsa``,
+``ng_nomodcheck``). The deck now runs through the same runner as the model's
+block simulations, which sets them and fails on an aborted run.
+
+Planted buffer fault left no figure
+-----------------------------------
+With the buffer's Miller capacitors drawn 40 um square, the adder
+measurement of the model bench read a negative attenuation at ss_cold, so
+that corner gave no figure and the sign-off counted an error, not a caught
+fault. At 35 um every corner gives its figures and ss_cold misses
+``model_sndr`` (67.3 dB).
