@@ -1,6 +1,6 @@
 * whole circuit with its logic, its supply ramping from 0 V as at power-up, so the transient starts
 * from the unpowered circuit; the supply's dc value serves only to scale the figures
-xdut vdd 0 vrefp inp inn clkp rstnp startp fastp
+xdut vdd 0 vrefp inp inn clkp rstnp startp fastp filtp chopp
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy busy ovr neptic
 
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -22,3 +22,7 @@ rrst rsts rstnp 100
 rstart starts startp 100
 vfast fasts 0 {fast*vdd}
 rfast fasts fastp 100
+vfilt filts 0 {filt*vdd}
+rfilt filts filtp 100
+vchop chops 0 {chop*vdd}
+rchop chops chopp 100

@@ -1,5 +1,5 @@
 neptic: analog supply power over 20 converting cycles at 1 MHz
-.param fs=0.6 cm=0.4 e=2n tc=1u fast=0
+.param fs=0.6 cm=0.4 e=2n tc=1u filt=0 chop=0 fast=0
 * the first start comes 20 us after the supply ramp, and the average runs over 20 cycles of its conversion
 .param tramp=10u t1=30.2u tstop=54u
 

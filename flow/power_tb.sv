@@ -5,20 +5,22 @@ module power_tb;
     logic rst_n = 1'b0;
     logic start = 1'b0;
     logic fast = 1'b0;
+    logic filt = 1'b0;
+    logic chop = 1'b0;
     logic v = 1'b0;
 
     logic [15:0] dout, dout_rtl;
-    logic rstl, sel, drdy, busy, ovr;
-    logic rstl_rtl, sel_rtl, drdy_rtl, busy_rtl, ovr_rtl;
+    logic rstl, sel, chopper, drdy, busy, ovr;
+    logic rstl_rtl, sel_rtl, chopper_rtl, drdy_rtl, busy_rtl, ovr_rtl;
 
     neptic_ctrl_routed dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .fast(fast), .v(v),
-        .rstl(rstl), .sel(sel), .dout(dout), .drdy(drdy), .busy(busy), .ovr(ovr)
+        .clk(clk), .rst_n(rst_n), .start(start), .fast(fast), .filt(filt), .chop(chop), .v(v),
+        .rstl(rstl), .sel(sel), .chopper(chopper), .dout(dout), .drdy(drdy), .busy(busy), .ovr(ovr)
     );
 
     neptic_ctrl reference (
-        .clk(clk), .rst_n(rst_n), .start(start), .fast(fast), .v(v),
-        .rstl(rstl_rtl), .sel(sel_rtl), .dout(dout_rtl), .drdy(drdy_rtl), .busy(busy_rtl), .ovr(ovr_rtl)
+        .clk(clk), .rst_n(rst_n), .start(start), .fast(fast), .filt(filt), .chop(chop), .v(v),
+        .rstl(rstl_rtl), .sel(sel_rtl), .chopper(chopper_rtl), .dout(dout_rtl), .drdy(drdy_rtl), .busy(busy_rtl), .ovr(ovr_rtl)
     );
 
     always #500 clk = ~clk;

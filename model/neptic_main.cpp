@@ -60,6 +60,8 @@ int main(int argc, char** argv) {
     top->rst_n = 0;
     top->start = 0;
     top->fast = fast;
+    top->filt = 0;
+    top->chop = 0;
     top->u = 0;
     top->eval();
     for (int n = 0; n < 3; n++)

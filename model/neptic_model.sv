@@ -115,13 +115,15 @@ module neptic_model (
     input  logic        rst_n,
     input  logic        start,
     input  logic        fast,
+    input  logic        filt,
+    input  logic        chop,
     input  logic [63:0] u,
     output logic [15:0] dout,
     output logic        drdy,
     output logic        busy,
     output logic        ovr
 );
-    logic v, rstl, sel;
+    logic v, rstl, sel, chopper;
 
     neptic_loop loop (.*);
     neptic_ctrl ctrl (.*);

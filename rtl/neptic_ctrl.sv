@@ -5,9 +5,12 @@ module neptic_ctrl (
     input  logic        rst_n,
     input  logic        start,
     input  logic        fast,
+    input  logic        filt,
+    input  logic        chop,
     input  logic        v,
     output logic        rstl,
     output logic        sel,
+    output logic        chopper,
     output logic [15:0] dout,
     output logic        drdy,
     output logic        busy,
@@ -57,6 +60,7 @@ module neptic_ctrl (
             a2      <= '0;
             rstl    <= 1'b1;
             sel     <= 1'b0;
+            chopper <= 1'b0;
             busy    <= 1'b0;
         end else begin
             start_q <= start;

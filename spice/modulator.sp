@@ -1,5 +1,5 @@
 * noise-coupled first-order modulator: everything analog, with the kit buffers at the logic's edge
-.subckt modulator VDD VSS VREF INP INN CLK RSTL SELL VBIT
+.subckt modulator VDD VSS VREF INP INN CLK RSTL SELL CHL VBIT
 xbias VDD VSS IBO IBB VCMI VCMO bias
 
 xclk VDD VSS CLK V RSTQ SELQ PA PAB PC P1 P1B P1D P1DB P2 P2B DP DPB DN DNB CV1 CV1B CV0 CV0B
@@ -15,6 +15,7 @@ xcmp VDD VSS GP GN PC V VB comp
 * logic edge: the logic's outputs enter and the bit leaves through kit buffers
 xbr RSTL VSS VSS VDD VDD RSTQ sky130_fd_sc_hd__buf_1
 xbs SELL VSS VSS VDD VDD SELQ sky130_fd_sc_hd__buf_1
+xbc CHL VSS VSS VDD VDD CHQ sky130_fd_sc_hd__buf_1
 xbv V VSS VSS VDD VDD VBIT sky130_fd_sc_hd__buf_1
 
 * wire-load estimates on the joining nets

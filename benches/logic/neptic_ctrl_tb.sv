@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 module neptic_ctrl_tb;
-    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, fast = 1'b0;
-    logic v, rstl, sel, drdy, busy, ovr;
+    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, fast = 1'b0, filt = 1'b0, chop = 1'b0;
+    logic v, rstl, sel, chopper, drdy, busy, ovr;
     logic [15:0] dout;
     logic [63:0] u = '0;
     int failures = 0;

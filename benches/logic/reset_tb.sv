@@ -1,16 +1,16 @@
 `timescale 1ns / 1ps
 
 module reset_tb;
-    logic clk = 1'b0, rst_n, start = 1'b0, fast = 1'b0, v = 1'b0;
-    logic rstl, sel, drdy, busy, ovr;
+    logic clk = 1'b0, rst_n, start = 1'b0, fast = 1'b0, filt = 1'b0, chop = 1'b0, v = 1'b0;
+    logic rstl, sel, chopper, drdy, busy, ovr;
     logic [15:0] dout;
     int unknowns = 0;
 
     neptic_ctrl dut (.*);
 
     function automatic int count_unknown();
-        logic [20:0] outputs;
-        outputs = {rstl, sel, dout, drdy, busy, ovr};
+        logic [21:0] outputs;
+        outputs = {rstl, sel, chopper, dout, drdy, busy, ovr};
         count_unknown = 0;
         foreach (outputs[i])
             if ($isunknown(outputs[i])) count_unknown++;
