@@ -4,7 +4,9 @@
 Reads dout_neg, dout_pos and dout_mid (at -90 %, +90 % and 0 of full scale)
 from the bench's run.log and prints mid_err_lsb: the distance of the midscale
 code from the line through the other two, in LSBs of the given resolution
-measured on that line.
+measured on that line. Offset and gain error before trim follow from the same
+codes: offset_codes is the code at 0 V, and gain_err_pct compares the span
+from -90 % to +90 % with the ideal 0.9 * 2 * 32768 codes.
 """
 import os
 import re
@@ -46,14 +48,27 @@ def midscale_error(codes, bits):
     return abs(codes["dout_mid"] - line) / lsb
 
 
+def offset_and_gain(codes):
+    span = codes["dout_pos"] - codes["dout_neg"]
+    if span <= 0:
+        raise ValueError(f"codes do not rise with the input: {codes}")
+    ideal = POINT * 2 * 32768
+    return codes["dout_mid"], 100 * (span / ideal - 1)
+
+
+def report(codes, bits):
+    error = midscale_error(codes, bits)
+    offset, gain = offset_and_gain(codes)
+    return "\n".join((f"mid_err_lsb = {error:.4f}", f"offset_codes = {offset}", f"gain_err_pct = {gain:.4f}"))
+
+
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: conversion_error.py BITS")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as log:
         codes = read_codes(log.read())
-    error = midscale_error(codes, int(argv[1]))
-    print(f"mid_err_lsb = {error:.4f}")
+    print(report(codes, int(argv[1])))
 
 
 if __name__ == "__main__":

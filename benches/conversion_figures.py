@@ -14,11 +14,11 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as log:
         codes = conversion_error.read_codes(log.read())
-    error = conversion_error.midscale_error(codes, int(argv[1]))
+    figures = conversion_error.report(codes, int(argv[1]))
     values = strobes.figures(os.path.join(folder, "strobes.dat"))
 
     # nothing is printed until every figure is known
-    print(f"mid_err_lsb = {error:.4f}")
+    print(figures)
     print(strobes.report(values))
 
 

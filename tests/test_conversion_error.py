@@ -69,3 +69,33 @@ def test_unknown_resolution_fails():
     codes = conversion_error.read_codes(log(-29491, 29491, 0))
     with pytest.raises(ValueError):
         conversion_error.midscale_error(codes, 10)
+
+
+def test_offset_is_the_midscale_code_and_gain_the_span():
+    # a span of 58000 codes against the ideal 58982.4 is 1.6655 % low
+    codes = conversion_error.read_codes(log(-28000, 30000, 827))
+    offset, gain = conversion_error.offset_and_gain(codes)
+    assert offset == 827
+    assert gain == pytest.approx(-1.66557, abs=1e-4)
+
+
+def test_gain_error_of_a_halved_span_and_of_the_ideal_codes():
+    codes = conversion_error.read_codes(log(-14746, 14746, 0))
+    assert conversion_error.offset_and_gain(codes)[1] == pytest.approx(-50.0, abs=0.01)
+    codes = conversion_error.read_codes(log(-29491, 29491, 0))
+    assert conversion_error.offset_and_gain(codes)[1] == pytest.approx(-0.000678, abs=1e-5)
+    codes = conversion_error.read_codes(log(-30000, 30000, 0))
+    assert conversion_error.offset_and_gain(codes)[1] == pytest.approx(1.72526, abs=1e-4)
+
+
+def test_report_prints_every_figure():
+    text = conversion_error.report(conversion_error.read_codes(log(-29458, 29458, 12)), 8)
+    names = [line.split(" = ")[0] for line in text.splitlines()]
+    assert names == ["mid_err_lsb", "offset_codes", "gain_err_pct"]
+    assert "gain_err_pct = -0.1126" in text
+
+
+def test_swapped_endpoints_fail_for_the_gain_too():
+    codes = conversion_error.read_codes(log(29491, -29491, 0))
+    with pytest.raises(ValueError):
+        conversion_error.offset_and_gain(codes)
