@@ -60,6 +60,16 @@ blocks: all
 crossings: all
 	python3 tools/crossings.py
 
+# the offsets deck on the 10 mismatch samples, CHOP low and high; writes doc/offsets.rst
+.PHONY: offsets gate-cm
+OFFSET_JOBS ?= 2
+offsets: all
+	python3 tools/offsets.py -j $(OFFSET_JOBS)
+
+# conv128 at ss_cold and ff_hot; writes the comparator-gate common mode to doc/gate_cm.rst
+gate-cm: all
+	python3 tools/gate_cm.py
+
 # everything CI runs: build, unit tests, then sign-off of every configuration
 test: all unit
 	@status=0; for config in signoff/*.toml; do \

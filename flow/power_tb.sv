@@ -5,8 +5,9 @@ module power_tb;
     logic rst_n = 1'b0;
     logic start = 1'b0;
     logic fast = 1'b0;
-    logic filt = 1'b0;
-    logic chop = 1'b0;
+    // the third accumulator and the chopper run, as they add the most logic activity
+    logic filt = 1'b1;
+    logic chop = 1'b1;
     logic v = 1'b0;
 
     logic [15:0] dout, dout_rtl;
@@ -40,11 +41,12 @@ module power_tb;
     integer mismatches = 0;
     integer conversions = 0;
     always @(negedge clk) begin
-        if (rst_n && {dout, rstl, sel, drdy, busy, ovr} !== {dout_rtl, rstl_rtl, sel_rtl, drdy_rtl, busy_rtl, ovr_rtl})
+        if (rst_n && {dout, rstl, sel, chopper, drdy, busy, ovr}
+                     !== {dout_rtl, rstl_rtl, sel_rtl, chopper_rtl, drdy_rtl, busy_rtl, ovr_rtl})
             mismatches = mismatches + 1;
         if (rst_n && drdy_rtl) begin
             conversions = conversions + 1;
-            $display("result fast %0d dout %0d ovr %0d", fast, $signed(dout), ovr);
+            $display("result fast %0d filt %0d chop %0d dout %0d ovr %0d", fast, filt, chop, $signed(dout), ovr);
         end
     end
 

@@ -17,11 +17,29 @@ static std::string plusarg(int argc, char** argv, const char* name) {
     return "";
 }
 
+// a mode pin: 0 when absent, and only 0 or 1 when given
+static bool mode_pin(int argc, char** argv, const char* name, int* value) {
+    std::string prefix = std::string("+") + name + "=";
+    *value = 0;
+    for (int i = 1; i < argc; i++) {
+        if (std::strncmp(argv[i], prefix.c_str(), prefix.size()) != 0)
+            continue;
+        std::string text = argv[i] + prefix.size();
+        if (text != "0" && text != "1")
+            return false;
+        *value = text == "1";
+    }
+    return true;
+}
+
 int main(int argc, char** argv) {
     std::string path = plusarg(argc, argv, "inputs");
     std::string fast_text = plusarg(argc, argv, "fast");
-    if (path.empty() || (fast_text != "0" && fast_text != "1")) {
-        std::fprintf(stderr, "usage: %s +inputs=FILE +fast=0|1 [+PARAMETER=VALUE ...]\n", argv[0]);
+    int filt, chop;
+    bool pins_read = mode_pin(argc, argv, "filt", &filt) && mode_pin(argc, argv, "chop", &chop);
+    if (path.empty() || (fast_text != "0" && fast_text != "1") || !pins_read) {
+        std::fprintf(stderr, "usage: %s +inputs=FILE +fast=0|1 [+filt=0|1] [+chop=0|1] [+PARAMETER=VALUE ...]\n",
+                     argv[0]);
         return 2;
     }
     int fast = fast_text == "1";
@@ -60,8 +78,8 @@ int main(int argc, char** argv) {
     top->rst_n = 0;
     top->start = 0;
     top->fast = fast;
-    top->filt = 0;
-    top->chop = 0;
+    top->filt = filt;
+    top->chop = chop;
     top->u = 0;
     top->eval();
     for (int n = 0; n < 3; n++)

@@ -4,6 +4,7 @@ module neptic_loop (
     input  logic        clk,
     input  logic        rstl,
     input  logic        sel,
+    input  logic        chopper,
     input  logic [63:0] u,
     output logic        v
 );
@@ -15,14 +16,15 @@ module neptic_loop (
     real g_b = 1.0;
     real p = 1.0;
     real offset = 0.0;
+    real vos = 0.0;
     real noise_u = 0.0;
     real noise_x = 0.0;
     real noise_z = 0.0;
     longint unsigned seed = 64'd1;
 
-    real x, z, v_prev, v_now, g, u_now;
+    real x, z, v_prev, v_now, g, u_now, chop_sign;
     real nu, nx, nz;
-    logic rst_mid, rst_analog, sel_mid, sel_analog;
+    logic rst_mid, rst_analog, sel_mid, sel_analog, chop_mid, chop_analog;
 
     longint unsigned state;
     real spare;
@@ -57,6 +59,7 @@ module neptic_loop (
         void'($value$plusargs("g_b=%f", g_b));
         void'($value$plusargs("p=%f", p));
         void'($value$plusargs("offset=%f", offset));
+        void'($value$plusargs("vos=%f", vos));
         void'($value$plusargs("noise_u=%f", noise_u));
         void'($value$plusargs("noise_x=%f", noise_x));
         void'($value$plusargs("noise_z=%f", noise_z));
@@ -76,18 +79,22 @@ module neptic_loop (
         rst_analog = 1'b0;
         sel_mid = 1'b0;
         sel_analog = 1'b0;
+        chop_mid = 1'b0;
+        chop_analog = 1'b0;
     end
 
-    // rstl and sel are taken in the middle of the cycle and act from the next one
+    // rstl, sel and chopper are taken in the middle of the cycle and act from the next one
     always @(posedge clk) begin
         rst_analog <= rst_mid;
         sel_analog <= sel_mid;
+        chop_analog <= chop_mid;
     end
 
     // no strobe in reset, so v holds, and the v[n-1] branch stays off in the first cycle after it
     always @(negedge clk) begin
         rst_mid <= rstl;
         sel_mid <= sel;
+        chop_mid <= chopper;
 
         if (rst_analog) begin
             x = 0.0;
@@ -99,10 +106,11 @@ module neptic_loop (
             nz = noise_z * gaussian();
             u_now = $bitstoreal(u);
             g = sel_analog ? g_a : g_b;
+            chop_sign = chop_analog ? -1.0 : 1.0;
 
             z = k * x + u_now + nu - c * v_prev + g * z + nz;
             v_now = (z > offset) ? 1.0 : -1.0;
-            x = p * x + a * (u_now + nx - d * v_now);
+            x = p * x + a * (u_now + nx - d * v_now + chop_sign * vos);
 
             v_prev = v_now;
             v <= (v_now > 0.0);

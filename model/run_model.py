@@ -19,6 +19,7 @@ from model import linearity  # noqa: E402
 
 KEYS = ("a", "k", "c", "d", "g_a", "g_b", "p", "offset", "noise_u", "noise_x", "noise_z")
 NOISE_KEYS = ("noise_u", "noise_x", "noise_z")
+OPTIONAL = {"vos": 0.0}
 
 BUILD = ROOT / "build" / "model"
 BINARY = BUILD / "neptic_model"
@@ -52,14 +53,15 @@ def load_parameters(path):
     missing = [key for key in KEYS + ("corner",) if key not in parameters]
     if missing:
         raise ModelError(f"{path} lacks {', '.join(missing)}")
-    for key in KEYS:
+    parameters = OPTIONAL | parameters
+    for key in KEYS + tuple(OPTIONAL):
         value = parameters[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"{key} = {value!r} in {path} is not a finite number")
     for key in NOISE_KEYS:
         if parameters[key] < 0:
             raise ModelError(f"{key} = {parameters[key]} in {path} is negative")
-    return {key: float(parameters[key]) for key in KEYS} | {"corner": parameters["corner"]}
+    return {key: float(parameters[key]) for key in KEYS + tuple(OPTIONAL)} | {"corner": parameters["corner"]}
 
 
 def build():
@@ -79,17 +81,26 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(parameters, inputs, cycles, folder, name, seed, noise=True):
+def mode_tag(filt, chop):
+    """Suffix of the figures and files of a mode: "", "_filt", "_chop" or "_filt_chop"."""
+    return "_filt" * bool(filt) + "_chop" * bool(chop)
+
+
+def simulate(parameters, inputs, cycles, folder, name, seed, noise=True, filt=False, chop=False):
     """DOUT and OVR of one conversion for each input, and the CPU seconds taken."""
     if cycles not in (32, 128):
         raise ModelError(f"cycles must be 32 or 128, not {cycles}")
+    if not all(isinstance(pin, bool) for pin in (filt, chop)):
+        raise ModelError(f"filt and chop must be True or False, not {filt!r} and {chop!r}")
     inputs = np.asarray(inputs, dtype=float)
     stimulus = folder / f"{name}.inputs"
     np.savetxt(stimulus, inputs, fmt="%.17g")
 
     plusargs = [f"+{key}={parameters[key]!r}" for key in KEYS if key not in NOISE_KEYS]
     plusargs += [f"+{key}={parameters[key] if noise else 0.0!r}" for key in NOISE_KEYS]
-    command = [str(BINARY), f"+inputs={stimulus}", f"+fast={int(cycles == 32)}", f"+seed={seed}", *plusargs]
+    plusargs += [f"+{key}={parameters.get(key, default)!r}" for key, default in OPTIONAL.items()]
+    command = [str(BINARY), f"+inputs={stimulus}", f"+fast={int(cycles == 32)}", f"+filt={int(filt)}",
+               f"+chop={int(chop)}", f"+seed={seed}", *plusargs]
 
     before = child_cpu_seconds()
     result = subprocess.run(command, capture_output=True, text=True)
@@ -116,10 +127,11 @@ def simulate(parameters, inputs, cycles, folder, name, seed, noise=True):
     return dout, ovr, seconds
 
 
-def run_ramp(parameters, folder, seed):
+def run_ramp(parameters, folder, seed, filt=False, chop=False):
+    tag = mode_tag(filt, chop)
     count = math.ceil(RAMP_PER_CODE * 2 * RAMP_END / CODE_WIDTH)
     inputs = np.linspace(-RAMP_END, RAMP_END, count)
-    dout, _, seconds = simulate(parameters, inputs, 128, folder, "ramp", seed)
+    dout, _, seconds = simulate(parameters, inputs, 128, folder, f"ramp{tag}", seed, filt=filt, chop=chop)
 
     codes = dout // 16
     if codes.min() != -2048 or codes.max() != 2047:
@@ -130,38 +142,40 @@ def run_ramp(parameters, folder, seed):
     inner, inl = linearity.histogram_inl(codes)
     _, hits = linearity.code_histogram(codes)
 
-    with open(folder / "ramp_inl.csv", "w") as file:
+    with open(folder / f"ramp{tag}_inl.csv", "w") as file:
         file.write("code,hits,inl_lsb\n")
         for code, hit, value in zip(inner, hits, inl):
             file.write(f"{code},{hit},{value:.5f}\n")
-    print(f"ramp_conversions_per_code = {per_code:.2f}")
-    print(f"ramp_cpu_s = {seconds:.2f}")
-    print(f"inl_lsb = {np.abs(inl).max():.4f}")
+    print(f"ramp{tag}_conversions_per_code = {per_code:.2f}")
+    print(f"ramp{tag}_cpu_s = {seconds:.2f}")
+    print(f"inl{tag}_lsb = {np.abs(inl).max():.4f}")
 
 
-def run_sine(parameters, folder, seed):
+def run_sine(parameters, folder, seed, filt=False, chop=False):
+    tag = mode_tag(filt, chop)
     amplitude = FULL_SCALE * 10 ** (SINE_DBFS / 20)
     phase = 2 * np.pi * SINE_PERIODS * np.arange(SINE_CONVERSIONS) / SINE_CONVERSIONS
     inputs = amplitude * np.sin(phase)
-    dout, ovr, seconds = simulate(parameters, inputs, 128, folder, "sine", seed)
+    dout, ovr, seconds = simulate(parameters, inputs, 128, folder, f"sine{tag}", seed, filt=filt, chop=chop)
     if ovr.any():
         raise ModelError(f"sine clipped in {ovr.sum()} conversions")
 
     sndr = linearity.sndr_db(dout.astype(float), SINE_PERIODS)
     power = linearity.coherent_spectrum(dout.astype(float))
     full_scale_power = 32768.0 ** 2 / 2
-    with open(folder / "sine_spectrum.csv", "w") as file:
+    with open(folder / f"sine{tag}_spectrum.csv", "w") as file:
         file.write("bin,power_dbfs\n")
         for index, value in enumerate(power):
             file.write(f"{index},{10 * np.log10(max(value, 1e-30) / full_scale_power):.3f}\n")
-    print(f"sine_cpu_s = {seconds:.2f}")
-    print(f"sndr_db = {sndr:.3f}")
+    print(f"sine{tag}_cpu_s = {seconds:.2f}")
+    print(f"sndr{tag}_db = {sndr:.3f}")
 
 
-def run_points(parameters, folder, seed, inputs, cycles, noise):
+def run_points(parameters, folder, seed, inputs, cycles, noise, filt=False, chop=False):
     if not inputs:
         raise ModelError("points needs --inputs")
-    dout, ovr, _ = simulate(parameters, inputs, cycles, folder, f"points{cycles}", seed, noise)
+    name = f"points{cycles}{mode_tag(filt, chop)}"
+    dout, ovr, _ = simulate(parameters, inputs, cycles, folder, name, seed, noise, filt, chop)
     for u, code, clipped in zip(inputs, dout, ovr):
         print(f"u = {u!r} dout = {code} ovr = {int(clipped)}")
 
@@ -175,6 +189,8 @@ def main(argv=None):
     parser.add_argument("--inputs", type=float, nargs="+", default=[])
     parser.add_argument("--cycles", type=int, choices=(32, 128), default=128)
     parser.add_argument("--no-noise", action="store_true")
+    parser.add_argument("--filt", action="store_true", help="DOUT from the third accumulator")
+    parser.add_argument("--chop", action="store_true", help="chop the integrator")
     options = parser.parse_args(argv)
     if options.seed < 0:
         parser.error("the seed must not be negative")
@@ -186,11 +202,12 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         for mode in options.modes:
             if mode == "ramp":
-                run_ramp(parameters, folder, options.seed)
+                run_ramp(parameters, folder, options.seed, options.filt, options.chop)
             elif mode == "sine":
-                run_sine(parameters, folder, options.seed)
+                run_sine(parameters, folder, options.seed, options.filt, options.chop)
             elif mode == "points":
-                run_points(parameters, folder, options.seed, options.inputs, options.cycles, not options.no_noise)
+                run_points(parameters, folder, options.seed, options.inputs, options.cycles, not options.no_noise,
+                           options.filt, options.chop)
     except (ModelError, ValueError, OSError) as error:
         print(f"run_model: {error}", file=sys.stderr)
         return 1

@@ -422,8 +422,9 @@ def test_conversion_figures_prints_every_figure(good_record):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0] == "mid_err_lsb = 3.0000"
-    assert [line.split(" = ")[0] for line in lines[1:]] == ["flips", "slips", "undecided", "cm_start_mv", "g_fit",
-                                                             "fit_rms_mv"]
+    assert [line.split(" = ")[0] for line in lines[1:]] == ["offset_codes", "gain_err_pct", "flips", "slips",
+                                                             "undecided", "cm_start_mv", "g_fit", "fit_rms_mv"]
+    assert "offset_codes = 48" in lines
 
 
 def test_conversion_figures_fails_on_a_bad_record(good_record):
