@@ -102,6 +102,27 @@ def read_transistor_codes(inputs, text):
     return codes
 
 
+def run(command, folder, log, extra_env=None):
+    env = dict(os.environ)
+    env.update(extra_env or {})
+    with open(folder / log, "w") as out:
+        result = subprocess.run(command, cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
+    text = (folder / log).read_text(errors="replace")
+    if result.returncode != 0:
+        raise AgreeError(f"{' '.join(map(str, command))} exited with {result.returncode}:\n{text[-2000:]}")
+    return text
+
+
+def block_parameters(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    run([sys.executable, str(ROOT / "benches/model/params.py")], folder, "params.log",
+        {"SIGNOFF_DIR": str(folder)})
+    path = folder / "params.json"
+    if not path.exists():
+        raise AgreeError("the block simulations wrote no params.json")
+    return path
+
+
 def microseconds(seconds):
     return f"{seconds * 1e6:.4f}u"
 

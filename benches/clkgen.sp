@@ -5,7 +5,9 @@ vhalf half 0 {vdd/2}
 vlow low 0 {0.1*vdd}
 vhigh high 0 {0.9*vdd}
 
-* clk rises at 0.5 us; v changes just after each strobe, rstl and sell 1 ns after the rising clk edge
+* clk rises at 0.5 us; v changes just after each strobe, rstl, sell and chq 1 ns after the rising clk edge.
+* chq carries the chopper level of the cycle after the next edge, so cycles 1 to 5 (from 1.5 us) get
+* the fractal levels 1, -1, -1, 1, -1 (ch low, high, high, low, high)
 vclk clks 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
 rclk clks clk 100
 vv vs 0 pulse(0 {vdd} 1005n 2n 2n 998n 2u)
@@ -14,9 +16,11 @@ vrstl rstls 0 pwl(0 0 1501n 0 1503n {vdd} 2501n {vdd} 2503n 0)
 rrstl rstls rstl 100
 vsell sells 0 pulse(0 {vdd} 501n 2n 2n 998n 2u)
 rsell sells sell 100
+vchq chqs 0 pwl(0 {vdd} 501n {vdd} 503n 0 1501n 0 1503n {vdd} 3501n {vdd} 3503n 0 4501n 0 4503n {vdd})
+rchq chqs chq 100
 
 x1 vdd 0 clk v rstl sell pa pab pc p1 p1b p1d p1db p2 p2b dp dpb dn dnb cv1 cv1b cv0 cv0b rst rstb
-+ sa sab ca cab za zab sb sbb cb cbb zb zbb clkgen
++ sa sab ca cab za zab sb sbb cb cbb zb zbb chq ch chb clkgen
 
 * load on every output: the gate area of the switches it drives, estimated, and the wire-load estimate of the modulator level
 cl1 pa 0 45f
@@ -50,14 +54,20 @@ cl28 cbb 0 40f
 cl29 zb 0 35f
 cl30 zbb 0 35f
 cl31 p1b 0 70f
+cl32 ch 0 90f
+cl33 chb 0 90f
 
 * a coarse step needs tight tolerances: at the defaults the edges blur and the flip-flops race through at ff_hot
-.option trtol=1 reltol=1e-4
+.option trtol=1 reltol=1e-4 bypass=1
 
 .control
 save v(clk) v(v) v(x1.p2d) v(x1.sel) v(half) v(low) v(high) i(vdd)
+save v(ch) v(chb)
 save v(pa) v(pab) v(pc) v(p1) v(p1d) v(p1db) v(p2) v(p2b) v(dp) v(dpb) v(dn) v(dnb) v(cv1) v(cv1b) v(cv0) v(cv0b) v(rst) v(rstb) v(sa) v(sab) v(ca) v(cab) v(za) v(zab) v(sb) v(sbb) v(cb) v(cbb) v(zb) v(zbb) v(p1b)
-tran 1n 5.6u
+* the quiet half cycles need no 1 ns step: with bypass and klu this cuts the run by a third and moves
+* no time figure by more than 5 ps
+option klu
+tran 1n 5.6u 0 10n
 meas tran vh find v(half) at=10n
 meas tran vl find v(low) at=10n
 meas tran vt find v(high) at=10n
@@ -129,7 +139,7 @@ echo "first_cycle_ok = $&first_cycle_ok"
 
 * slowest 10-90 % edge
 let edge = 0
-foreach node p1 p1d p2 x1.p2d pc
+foreach node p1 p1d p2 x1.p2d pc ch chb
   meas tran er trig v($node) val=$&vl rise=1 td=3.45u targ v($node) val=$&vt rise=1 td=3.45u
   meas tran ef trig v($node) val=$&vt fall=1 td=3.45u targ v($node) val=$&vl fall=1 td=3.45u
   let edge = max(edge, max(er, ef))
@@ -157,6 +167,83 @@ meas tran tp1 when v(p1)=$&vh rise=1 td=3.45u
 meas tran trstf when v(rst)=$&vh fall=1 td=3.45u
 let retime_ok = retime_ok * (trstf gt tp2d) * (trstf lt tp1)
 echo "retime_ok = $&retime_ok"
+
+* the chopper moves only between p2d falling and p1 rising, counted at 10, 50 and 90 % of the supply,
+* and holds the level fed for its cycle through p1 and p2
+let window = 0 * time
+let after_p2d = 1
+let before_p1 = 1
+let skew = 0
+let wrong = 0
+let level = vector(5)
+let level[0] = 0
+let level[1] = 1
+let level[2] = 1
+let level[3] = 0
+let level[4] = 1
+let cycle = 0
+foreach k 1.48e-6 2.48e-6 3.48e-6 4.48e-6 5.48e-6
+  meas tran tp2d when v(x1.p2d)=$&vh fall=1 td=$k
+  meas tran tp1 when v(p1)=$&vh rise=1 td=$k
+  let window = window + (time ge tp2d) * (time le tp1)
+  let tend = $k + 1e-6
+  if tend gt 5.6e-6
+    let tend = 5.6e-6
+  else
+    meas tran tend when v(p2)=$&vh fall=1 td=$&tend
+  end
+  meas tran chlo min v(ch) from=$&tp1 to=$&tend
+  meas tran chhi max v(ch) from=$&tp1 to=$&tend
+  meas tran chblo min v(chb) from=$&tp1 to=$&tend
+  meas tran chbhi max v(chb) from=$&tp1 to=$&tend
+  if level[cycle] eq 1
+    let held = (chlo gt $&vt) * (chbhi lt $&vl)
+  else
+    let held = (chhi lt $&vl) * (chblo gt $&vt)
+  end
+  let wrong = wrong + 1 - held
+  if level[cycle] ne level[max(cycle - 1, 0)]
+    foreach node ch chb
+      let t10 = 1
+      let t50 = 1
+      let t90 = 1
+      meas tran t10 when v($node)=$&vl cross=1 td=$&tp2d
+      meas tran t50 when v($node)=$&vh cross=1 td=$&tp2d
+      meas tran t90 when v($node)=$&vt cross=1 td=$&tp2d
+      let after_p2d = min(after_p2d, min(t10, t90) - tp2d)
+      let before_p1 = min(before_p1, tp1 - max(t10, t90))
+      if $node eq ch
+        let tch = t50
+      else
+        let skew = max(skew, abs(t50 - tch))
+      end
+    end
+  end
+  let cycle = cycle + 1
+  unlet tp2d tp1 tend chlo chhi chblo chbhi held
+end
+let points = length(time)
+let counted = (time[1,points - 1] gt 0.6u) * (1 - window[0,points - 2] * window[1,points - 1])
+let outside = 0
+foreach node ch chb
+  let worst = 0
+  foreach limit $&vl $&vh $&vt
+    let high = v($node) gt $limit
+    let moves = abs(high[1,points - 1] - high[0,points - 2])
+    let worst = max(worst, mean(moves * counted) * length(counted))
+  end
+  let outside = outside + worst
+end
+let ch_outside = outside
+let ch_after_p2d_ns = 1e9 * after_p2d
+let ch_before_p1_ns = 1e9 * before_p1
+let ch_skew_ns = 1e9 * skew
+let ch_wrong_cycle = wrong
+echo "ch_outside = $&ch_outside"
+echo "ch_after_p2d_ns = $&ch_after_p2d_ns"
+echo "ch_before_p1_ns = $&ch_before_p1_ns"
+echo "ch_skew_ns = $&ch_skew_ns"
+echo "ch_wrong_cycle = $&ch_wrong_cycle"
 
 * supply current over two cycles
 meas tran iavg avg i(vdd) from=3.5u to=5.5u

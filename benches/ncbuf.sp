@@ -7,7 +7,9 @@ vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 xbias vdd 0 ibo ibb vcmi vcmo bias
 xloado ibo ibo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=5 m=5
-xbuf vdda 0 inp inn outp outn ibb ncbuf
+xbuf vdda 0 inp inn outp outn ibb ch chb ncbuf
+vch ch 0 0
+vchb chb 0 {vdd}
 
 * inputs around vcm0, which the control block sets to the bias cell's vcmo, the common mode of the
 * comparator gates

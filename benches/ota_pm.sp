@@ -46,13 +46,20 @@ rdp dps dp 100
 rdpb dpbs dpb 100
 rrst rsts rst 100
 rrstb rstbs rstb 100
+vch ch 0 0
+vchb chb 0 {vdd}
 
-* ota side of the break: adder load, output wiring and a replica of the ci and cs network
-xota vdda 0 sump sumn ap an vcmo ibo p1 p1b p2 p2b ota
-cloadp ap 0 0.15p
-cloadn an 0 0.15p
-crepp ap repp 1p
-crepn an repn 1p
+* ota side of the break: a replica of the closed output chopper switch, then the adder load,
+* output wiring and a replica of the ci and cs network
+xota vdda 0 oip oin ap an vcmo ibo p1 p1b p2 p2b ota
+xrnp ap vdd rp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xrpp rp 0 ap vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xrnn an vdd rn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xrpn rn 0 an vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+crlp rp 0 0.15p
+crln rn 0 0.15p
+crepp rp repp 1p
+crepn rn repn 1p
 csrp repp 0 0.45p
 csrn repn 0 0.45p
 
@@ -64,8 +71,11 @@ cbrkn bn injn 1e-18
 vinjp injp 0 dc 0 ac 0.5
 vinjn injn 0 dc 0 ac 0.5 180
 
-* network side
-xcap vdd 0 inp inn vref vcmi sump sumn bp bn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
+* network side, from the ota's own outputs through the chopper in the base mode
+xcap vdd 0 inp inn vref vcmi sump sumn cp cn p1 p1d p1db p2 dp dpb dn dnb rst rstb
++ oip oin bp bn ch chb intcap
+cloadp cp 0 0.15p
+cloadn cn 0 0.15p
 
 * the cmfb node and the output common mode have no dc path: they start from their references
 * through switches that open at 20 ns. for the operating point each capacitor-only node is held
@@ -78,10 +88,10 @@ vstart start 0 dc 0 pwl(0 1 20n 1 21n 0)
 sfcb xota.cmfb xota.bn start 0 swfix
 sfop ap vcmo start 0 swfix
 sfon an vcmo start 0 swfix
-vfsn bp fsn dc {0.25*vdd}
+vfsn cp fsn dc {0.25*vdd}
 lfsn fsn fsn1 1e-9
 sfsn fsn1 sumn hold 0 swfix
-vfsp bn fsp dc {0.25*vdd}
+vfsp cn fsp dc {0.25*vdd}
 lfsp fsp fsp1 1e-9
 sfsp fsp1 sump hold 0 swfix
 ecm outcm 0 vol='(v(ap) + v(an)) / 2'
@@ -94,15 +104,15 @@ sfrn repn frn1 both 0 swfix
 lfrn frn1 vcmi 1e-9
 
 .control
-save v(ap) v(an) v(bp) v(bn) v(sump) v(sumn) v(vcmi) v(xota.cmfb) v(xota.bn) v(xota.fa) v(xota.fb) i(vdda)
+save v(ap) v(an) v(bp) v(bn) v(cp) v(cn) v(sump) v(sumn) v(oip) v(oin) v(vcmi) v(xota.cmfb) v(xota.bn) v(xota.fa) v(xota.fb) i(vdda)
 tran 0.5n 2.5u
 let n = length(time) - 1
 let end_ap = v(ap)[n]
 let end_an = v(an)[n]
 let end_fa = v(xota.fa)[n]
 let end_fb = v(xota.fb)[n]
-let ci_p = v(bp)[n] - v(sumn)[n]
-let ci_n = v(bn)[n] - v(sump)[n]
+let ci_p = v(cp)[n] - v(sumn)[n]
+let ci_n = v(cn)[n] - v(sump)[n]
 let cc = (v(ap)[n] + v(an)[n]) / 2 - v(xota.cmfb)[n]
 alter vfsn dc = ci_p
 alter vfsp dc = ci_n
@@ -129,7 +139,7 @@ set op_check = "$&op_check_mv"
 
 ac dec 40 1 1g
 let tloop = -(v(ap) - v(an)) / (v(bp) - v(bn))
-let aota = (v(ap) - v(an)) / (v(sump) - v(sumn))
+let aota = (v(ap) - v(an)) / (v(oip) - v(oin))
 let gain_db = db(aota[0])
 let tloop_db = db(tloop)
 let tloop_ph = 180 / pi * cph(tloop)

@@ -41,6 +41,9 @@ C {opin.sym} -400 520 0 0 {name=p34 lab=CB}
 C {opin.sym} -400 560 0 0 {name=p35 lab=CBB}
 C {opin.sym} -400 600 0 0 {name=p36 lab=ZB}
 C {opin.sym} -400 640 0 0 {name=p37 lab=ZBB}
+C {ipin.sym} -400 680 0 0 {name=p38 lab=CHQ}
+C {opin.sym} -400 720 0 0 {name=p39 lab=CH}
+C {opin.sym} -400 760 0 0 {name=p40 lab=CHB}
 C {sky130_stdcells/inv_1.sym} 0 0 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=CLK}
 C {lab_pin.sym} 40 0 0 0 {name=l2 lab=CKB}
@@ -376,3 +379,36 @@ T {squares the rc edge} -860 1650 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} -800 1800 0 0 {name=x68 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -840 1800 0 0 {name=l200 lab=CKRN}
 C {lab_pin.sym} -760 1800 0 0 {name=l201 lab=CKDL}
+C {sky130_stdcells/dlxtp_1.sym} 3600 0 0 0 {name=x74 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3510 -10 0 0 {name=l213 lab=CHQ}
+C {lab_pin.sym} 3510 10 0 0 {name=l214 lab=PCX}
+C {lab_pin.sym} 3690 -10 0 0 {name=l215 lab=CH1}
+T {takes the chopper level with sel, on the strobe, so c[n] acts on the same cycle as sel} 3540 50 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 3600 200 0 0 {name=x75 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3540 180 0 0 {name=l216 lab=CH1}
+C {lab_pin.sym} 3540 220 0 0 {name=l217 lab=GAP}
+C {lab_pin.sym} 3660 200 0 0 {name=l218 lab=CSETN}
+T {chopper latch of static gates as for sel, passes on after p2d falls, before p1 rises} 3540 250 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 3600 400 0 0 {name=x76 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3560 400 0 0 {name=l219 lab=CH1}
+C {lab_pin.sym} 3640 400 0 0 {name=l220 lab=CH1B}
+C {sky130_stdcells/nand2_1.sym} 3600 600 0 0 {name=x77 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3540 580 0 0 {name=l221 lab=CH1B}
+C {lab_pin.sym} 3540 620 0 0 {name=l222 lab=GAP}
+C {lab_pin.sym} 3660 600 0 0 {name=l223 lab=CRESN}
+C {sky130_stdcells/nand2_1.sym} 3600 800 0 0 {name=x78 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3540 780 0 0 {name=l224 lab=CSETN}
+C {lab_pin.sym} 3540 820 0 0 {name=l225 lab=CHN}
+C {lab_pin.sym} 3660 800 0 0 {name=l226 lab=CHI}
+C {sky130_stdcells/nand2_1.sym} 3600 1000 0 0 {name=x79 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3540 980 0 0 {name=l227 lab=CRESN}
+C {lab_pin.sym} 3540 1020 0 0 {name=l228 lab=CHI}
+C {lab_pin.sym} 3660 1000 0 0 {name=l229 lab=CHN}
+C {sky130_stdcells/inv_2.sym} 3600 1200 0 0 {name=x80 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3560 1200 0 0 {name=l230 lab=CHN}
+C {lab_pin.sym} 3640 1200 0 0 {name=l231 lab=CH}
+T {drives 8 low-vt chopper gates in the integrator core and 12 smaller ones in the noise-coupling buffers, with their wire, about 85 fF. at ss_cold a 1x inverter gave a 1.6 ns rise and 0.64 ns between ch and chb at 60 fF, 2x gives 0.8 and 0.38 ns, and 0.49 ns between ch and chb at 85 fF} 3540 1250 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 3600 1400 0 0 {name=x81 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3560 1400 0 0 {name=l232 lab=CHI}
+C {lab_pin.sym} 3640 1400 0 0 {name=l233 lab=CHB}
+T {as x80. each output comes from the opposite latch node, so both directions have the same skew, the falling output one gate ahead} 3540 1450 0 0 0.2 0.2 {}

@@ -24,6 +24,12 @@ C {ipin.sym} -400 580 0 0 {name=p18 lab=DN}
 C {ipin.sym} -400 620 0 0 {name=p19 lab=DNB}
 C {ipin.sym} -400 660 0 0 {name=p20 lab=RST}
 C {ipin.sym} -400 700 0 0 {name=p21 lab=RSTB}
+C {iopin.sym} -400 740 0 0 {name=p22 lab=OIP}
+C {iopin.sym} -400 780 0 0 {name=p23 lab=OIN}
+C {iopin.sym} -400 820 0 0 {name=p24 lab=OOP}
+C {iopin.sym} -400 860 0 0 {name=p25 lab=OON}
+C {ipin.sym} -400 900 0 0 {name=p26 lab=CH}
+C {ipin.sym} -400 940 0 0 {name=p27 lab=CHB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 200 0 0 {name=MIPN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 170 0 0 {name=l9 lab=BP}
 C {lab_pin.sym} 1420 200 0 1 {name=l10 lab=P1D}
@@ -220,3 +226,99 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1760 0 0 {name=CIN10 model=cap_mim_m3_1 W
 C {lab_pin.sym} 1080 1730 0 0 {name=l159 lab=SUMP}
 C {lab_pin.sym} 1080 1790 0 0 {name=l160 lab=OUTN}
 T {Ci, as above} -40 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2100 0 0 {name=MHIPN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l161 lab=SUMP}
+C {lab_pin.sym} -20 2100 0 1 {name=l162 lab=CHB}
+C {lab_pin.sym} 20 2130 0 0 {name=l163 lab=OIP}
+C {lab_pin.sym} 20 2100 0 0 {name=l164 lab=VSS}
+T {input chopper, straight: low-Vt tg on the summing node, the input size (5.7 kOhm at ss_cold over 0.1 to 0.7 V, tg bench); it drives only the ota's input gates, and a small switch keeps the charge it moves at each reversal small} -40 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2100 0 0 {name=MHIPP L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 2070 0 0 {name=l165 lab=OIP}
+C {lab_pin.sym} 700 2100 0 1 {name=l166 lab=CH}
+C {lab_pin.sym} 740 2130 0 0 {name=l167 lab=SUMP}
+C {lab_pin.sym} 740 2100 0 0 {name=l168 lab=VDD}
+T {input chopper, straight} 680 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2100 0 0 {name=MHINN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 2070 0 0 {name=l169 lab=SUMN}
+C {lab_pin.sym} 1420 2100 0 1 {name=l170 lab=CHB}
+C {lab_pin.sym} 1460 2130 0 0 {name=l171 lab=OIN}
+C {lab_pin.sym} 1460 2100 0 0 {name=l172 lab=VSS}
+T {input chopper, straight} 1400 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 2100 0 0 {name=MHINP L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2180 2070 0 0 {name=l173 lab=OIN}
+C {lab_pin.sym} 2140 2100 0 1 {name=l174 lab=CH}
+C {lab_pin.sym} 2180 2130 0 0 {name=l175 lab=SUMN}
+C {lab_pin.sym} 2180 2100 0 0 {name=l176 lab=VDD}
+T {input chopper, straight} 2120 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2460 0 0 {name=MHXPN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 0 {name=l177 lab=SUMP}
+C {lab_pin.sym} -20 2460 0 1 {name=l178 lab=CH}
+C {lab_pin.sym} 20 2490 0 0 {name=l179 lab=OIN}
+C {lab_pin.sym} 20 2460 0 0 {name=l180 lab=VSS}
+T {input chopper, crossed; the same size as the straight pair, so each summing node sees one switch open as the other closes and their charge cancels} -40 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2460 0 0 {name=MHXPP L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 2430 0 0 {name=l181 lab=OIN}
+C {lab_pin.sym} 700 2460 0 1 {name=l182 lab=CHB}
+C {lab_pin.sym} 740 2490 0 0 {name=l183 lab=SUMP}
+C {lab_pin.sym} 740 2460 0 0 {name=l184 lab=VDD}
+T {input chopper, crossed} 680 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2460 0 0 {name=MHXNN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 2430 0 0 {name=l185 lab=SUMN}
+C {lab_pin.sym} 1420 2460 0 1 {name=l186 lab=CH}
+C {lab_pin.sym} 1460 2490 0 0 {name=l187 lab=OIP}
+C {lab_pin.sym} 1460 2460 0 0 {name=l188 lab=VSS}
+T {input chopper, crossed} 1400 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 2460 0 0 {name=MHXNP L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2180 2430 0 0 {name=l189 lab=OIP}
+C {lab_pin.sym} 2140 2460 0 1 {name=l190 lab=CHB}
+C {lab_pin.sym} 2180 2490 0 0 {name=l191 lab=SUMN}
+C {lab_pin.sym} 2180 2460 0 0 {name=l192 lab=VDD}
+T {input chopper, crossed} 2120 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2820 0 0 {name=MHOPN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2790 0 0 {name=l193 lab=OUTP}
+C {lab_pin.sym} -20 2820 0 1 {name=l194 lab=CHB}
+C {lab_pin.sym} 20 2850 0 0 {name=l195 lab=OOP}
+C {lab_pin.sym} 20 2820 0 0 {name=l196 lab=VSS}
+T {output chopper, straight: low-Vt tg in series with the ota output, the output-join size (7.6 kOhm at ss_cold over vcmo +-0.3 V, tg bench); with the ota's own output node it adds a pole near 200 MHz, twenty times the loop's crossover} -40 2880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2820 0 0 {name=MHOPP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 2790 0 0 {name=l197 lab=OOP}
+C {lab_pin.sym} 700 2820 0 1 {name=l198 lab=CH}
+C {lab_pin.sym} 740 2850 0 0 {name=l199 lab=OUTP}
+C {lab_pin.sym} 740 2820 0 0 {name=l200 lab=VDD}
+T {output chopper, straight} 680 2880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2820 0 0 {name=MHONN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 2790 0 0 {name=l201 lab=OUTN}
+C {lab_pin.sym} 1420 2820 0 1 {name=l202 lab=CHB}
+C {lab_pin.sym} 1460 2850 0 0 {name=l203 lab=OON}
+C {lab_pin.sym} 1460 2820 0 0 {name=l204 lab=VSS}
+T {output chopper, straight} 1400 2880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 2820 0 0 {name=MHONP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2180 2790 0 0 {name=l205 lab=OON}
+C {lab_pin.sym} 2140 2820 0 1 {name=l206 lab=CH}
+C {lab_pin.sym} 2180 2850 0 0 {name=l207 lab=OUTN}
+C {lab_pin.sym} 2180 2820 0 0 {name=l208 lab=VDD}
+T {output chopper, straight} 2120 2880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3180 0 0 {name=MHYPN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3150 0 0 {name=l209 lab=OUTN}
+C {lab_pin.sym} -20 3180 0 1 {name=l210 lab=CH}
+C {lab_pin.sym} 20 3210 0 0 {name=l211 lab=OOP}
+C {lab_pin.sym} 20 3180 0 0 {name=l212 lab=VSS}
+T {output chopper, crossed, as the straight pair} -40 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 3180 0 0 {name=MHYPP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 3150 0 0 {name=l213 lab=OOP}
+C {lab_pin.sym} 700 3180 0 1 {name=l214 lab=CHB}
+C {lab_pin.sym} 740 3210 0 0 {name=l215 lab=OUTN}
+C {lab_pin.sym} 740 3180 0 0 {name=l216 lab=VDD}
+T {output chopper, crossed} 680 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 3180 0 0 {name=MHYNN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 3150 0 0 {name=l217 lab=OUTP}
+C {lab_pin.sym} 1420 3180 0 1 {name=l218 lab=CH}
+C {lab_pin.sym} 1460 3210 0 0 {name=l219 lab=OON}
+C {lab_pin.sym} 1460 3180 0 0 {name=l220 lab=VSS}
+T {output chopper, crossed} 1400 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 3180 0 0 {name=MHYNP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2180 3150 0 0 {name=l221 lab=OON}
+C {lab_pin.sym} 2140 3180 0 1 {name=l222 lab=CHB}
+C {lab_pin.sym} 2180 3210 0 0 {name=l223 lab=OUTP}
+C {lab_pin.sym} 2180 3180 0 0 {name=l224 lab=VDD}
+T {output chopper, crossed} 2120 3240 0 0 0.2 0.2 {}

@@ -392,3 +392,141 @@ measurement of the model bench read a negative attenuation at ss_cold, so
 that corner gave no figure and the sign-off counted an error, not a caught
 fault. At 35 um every corner gives its figures and ss_cold misses
 ``model_sndr`` (67.3 dB).
+
+Chopper latch slowed the clock generator bench
+----------------------------------------------
+The chopper's retiming latch and its two output inverters added 8 kit cells
+to the clock generator, and the ``clkgen`` bench at tt went from 24 to 33 CPU
+seconds with the same number of time points (about 10,600). The deck ran
+with ngspice's default maximum step, which equals its 1 ns print step, so
+about 40 % of the points fell in the quiet half cycles. The bench now
+allows a 10 ns step between edges and runs with device bypass and KLU. It
+takes 15 to 18 s at the three corners, and no time figure moved by more
+than 5 ps.
+
+Top-plate switch misses its settling budget at the top of the kick
+------------------------------------------------------------------
+In the settling form of the switch budget, the standard-Vt 1/0.15 switch
+between the top plate of Cs and the summing node (``vcmi_kick`` in the
+``tg`` bench) needs 58 us at ss_cold against the 425 ns of P2. The tg bench
+puts both terminals at the node's level, and at the top of the kick
+(VCMI + 0.5 V, 0.9 V at 1.62 V) the device is off (12 MOhm). In the circuit
+the summing node stays close to VCMI while the top plate kicks, so the
+switch should conduct from its lower terminal, which is what the ``settle``
+bench exercises. The budget figure stays unmet until the sweep follows the
+summing node or the switch gets a low-Vt or complementary device.
+
+Chopper wiring slowed the integrator
+------------------------------------
+The first drawing of the OTA's chopper ran the four tracks to the OTA's
+terminals across the whole cell at the control tracks' 0.8 um pitch, with an
+output beside CHB. The extraction put about 40 fF on each OTA output and
+30 fF on each OTA input, 8.5 fF of it between the two inputs, and settle at
+ss_cold rose from 0.0070 % to 0.0196 % (extracted core, 2026-12-23). Tracks
+that run only between their drops, with wider gaps to their neighbours, gave
+0.017 %. Two other arrangements were worse and were not kept. All switches
+of one OTA output on one side ran OUTP and OUTN side by side across the cell
+(12.5 fF between them, 3.8 fF from OUTN to SUMN, 0.022 %), and the input
+switches beside the summing-node switches, with the others moved outward,
+lengthened the top-plate rows (0.0175 %). The shields of the next note add
+ground capacitance to the OTA's inputs, and settle at ss_cold now reads
+0.020 %.
+
+Summing-node rows beside the bottom plates
+------------------------------------------
+Carried out to the chopper, the summing-node rows ran beside the
+bottom-plate rows, and the extraction showed 2.0 fF from each summing node
+to its own Cs bottom plate (0.48 fF before), which raised resid at tt from
+0.32 to 1.45 mV by the mechanism of the offset after the reset above. With
+the summing-node rows above the top-plate rows resid read 0.68 mV, but only
+the right summing node then ran beside an output row, so the two Ci differed
+by 1.9 fF. The top-plate rows now run on beneath the summing-node rows as far
+as the bottom-plate rows reach, and beside each summing-node row the output
+row of that side widens over the other output's row. The extraction shows
+0.62 fF to the bottom plate and the two Ci within 0.25 fF, and resid reads
+0.43, 0.35 and 0.51 mV at tt, ss_cold and ff_hot (0.32, 0.26 and 0.39 mV
+before the chopper).
+
+Chopper reversal moved x by 8 mV
+--------------------------------
+In one drawing each OTA input track lay beside the OTA output track whose Ci
+it feeds, which helped settle because the coupling adds to Ci. settle_chop
+was met, but x moved by -7.4 to -9.3 mV at the reversal on the extracted
+core, against 0.04 to 0.40 mV on the schematic (``reversal_mv``). A
+capacitance between an OTA input and an OTA output holds a charge that
+follows x, and a reversal exchanges the output's level, so that charge
+(7.7 fF times 0.58 V on each side) lands on a summing node. It acts as a
+leak of x at every change of c. With the extracted couplings between the
+OTA's input and output nets removed from a copy of the netlist, the shift
+was 0.06 mV. The OTA's outputs now run above its inputs with a grounded
+track between them and another below, and each input drop crosses both
+output tracks, so the shift reads -0.15 mV at tt and -0.38 mV at ss_cold,
+the schematic's figures, which come from the OTA's own offset changing sign.
+
+Chopped noise-coupling buffers lost 6 % of the stored error
+-----------------------------------------------------------
+The buffers were first chopped by exchanging the two halves, with cross
+switches at their inputs and outputs. A copy of ``adder_g`` whose chopper
+level follows SEL, so that CH changes in every cycle, read g_b = 0.937 and
+g_a = 0.934 at tt (0.939 at ss_cold), against 1.015 and 1.007 with CH held
+low. At each exchange a buffer's input node (its pair gate, the switch
+junctions and the wiring) still held the voltage of one comparator gate
+when it was connected to the other, and the charge it carried over shrank
+the difference of the floating gates, which holds the stored error. The
+output switches also sat outside the loop with the capturing capacitor, and
+their PMOS, with 0.15 V of overdrive at ss_cold, lengthened the capture's
+settling from 375 to 416 ns. Each buffer is now chopped inside instead: the
+roles of its two pair transistors and of its two mirror devices are
+exchanged, so the input and output nodes never change and both pair gates
+sit within the buffer's offset of each other. The same copy of the bench
+then read g_b = 1.013 and g_a = 1.005 at tt, as with CH low, and the
+settling at ss_cold was 370 ns.
+
+OTA gain at ff_hot with the outputs apart
+-----------------------------------------
+``ota_pm`` reads the OTA's gain at the operating point that the integrating
+phase leaves, with the outputs 0.32 V apart. At ff_hot the lower output sits
+0.37 V above its folding node, where the input pair (L = 0.5 um) loads the
+node with 4.9 uS and the sinks with 1.4 uS, so the gain reads 58.98 dB
+against the plan's 60 dB. Three changes were tried, each taken back:
+
+- NMOS cascodes of L = 1 um (the reference cascode scaled alike) gave only
+  59.79 dB at ff_hot on the schematic, because the pair's conductance
+  dominates at the folding node.
+- An input pair of L = 1 um read 66.98, 66.62 and 63.73 dB on the extracted
+  core at tt, ss_cold and ff_hot, with ota_pm at 88.4 to 89.9 deg and
+  settle at ss_cold 0.0115 % on the committed core (0.0070 % before). On
+  the core with the chopper switches, whose own settle error at ss_cold is
+  0.0201 %, it read 0.031 % against the 0.025 % limit, from the pair's
+  larger gate capacitance on the summing nodes.
+- A pair of L = 0.75 um read 62.38 dB at ff_hot and settle 0.0241 % at
+  ss_cold on the chopped core, and ota_pm at ss_cold found its crossing at
+  14 MHz with -283 deg. A pair of L = 1 um and W = 2 um, with the old gate
+  area, read 61.89 dB but settle 0.108 %.
+
+The gain stays at 58.98 dB at ff_hot.
+
+Common-mode start error after the reset, attempts 3 to 5
+--------------------------------------------------------
+These were run on the committed core with the L = 1 um input pair above,
+where a 32-cycle conversion of 0 V (``benches/offset/zero32.sp``) read
+``cm_start_mv`` = 3.84 (tt), 2.06 (ss_cold) and 6.82 mV (ff_hot) on the
+extracted core. Each was taken back with the pair.
+
+- The NMOS of the four CMFB switches on the 0.9 V nodes (VCMO and the
+  outputs) got L = 0.35 um, as their PMOS, since the PMOS channel held
+  about twice the NMOS charge there: 3.58, 2.00 and 6.15 mV.
+- With that, switched capacitors four times larger and joined to the
+  outputs in p1 instead of p2, out of the integrating phase: settle at
+  ss_cold improved to 0.0055 %, but the figure read 4.44, 2.58 and
+  7.42 mV. The common mode settled within 1 mV of VCMO in p2, and the
+  larger capacitors' connection in the strobe's phase moved it by about
+  -3.6 mV.
+- With the first change, switched capacitors twice as large (5 by 5 um) in
+  their old phase: 2.11, 0.97 and 4.26 mV, and 1.28 to 3.45 mV on mismatch
+  samples 1 to 5 (whose draws differ from the committed core's, since the
+  redrawn OTA extracts its devices in another order). Settle at ss_cold
+  read 0.0202 % on the committed core but 0.050 % on the core with the
+  chopper switches.
+
+The figure stays at 3.94, 2.45 and 7.01 mV (conv32 of 2026-12-22).

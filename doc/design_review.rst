@@ -292,3 +292,67 @@ from the schematic.
        in the logic bench zeroes v[n-1] only in the first cycle, so that a
        gated cycle one cycle late fails the bench.
      - logic bench
+
+Review of the modes change
+--------------------------
+
+The plan's sections on the modes (FILT, CHOP and CH) and the drawn blocks
+were reviewed before the modes were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - MD1
+     - Sign-off took 184 of its 200 core-minutes, and the new configurations
+       and whole-circuit devices bring it to about 210. The CPU column still
+       held first estimates (conv128 20 min where 29.6 were measured).
+     - breaks CI's ceiling and the 2-core margin inside 120 minutes
+     - The CPU table carries measured figures. Every new or changed run is
+       timed before it joins CI, and room is made by cutting the work of a
+       run, never by dropping a check.
+     - the README's CPU table, and the core-minutes of each CI run
+   * - MD2
+     - The plan let the chopper change either between the strobe and P2D or
+       as SEL is retimed, one cycle apart. The first window is not idle (the
+       adder still reads x, and P2 closes Cs onto the summing node), and a
+       one-cycle slip leaves 1.6 % of the offset at 128 cycles and 6 % at
+       32.
+     - CHOP misses its purpose with no sign, and settling through a
+       reversal is not checked
+     - The chopper changes at SEL's instant through the same static latch,
+       the logic registers c[n] one edge ahead as it does SEL, and c = +1 in
+       the reset cycle. A reversal has P1 up to the strobe to settle.
+     - ``clkgen`` (``clkgen_ch_window``, ``clkgen_ch_cycle``),
+       ``settle_chop``, logic bench (chopper sequence and lead)
+   * - MD3
+     - The locked rows judge the base mode, so a chopper that exchanges the
+       outputs but not the inputs (2,646 LSB12 of midscale error at 128
+       cycles) passes every row, and LVS matches a schematic with the same
+       slip. The model had no chopper and no offset, so the logic bench could
+       not see a slip of the sequence. Only channel 0 converts, so a swapped
+       channel passes.
+     - a broken chopper or multiplexer passes sign-off
+     - The agreement bench converts on transistors with CHOP and FILT high at
+       every corner, against the model in the same modes and on inputs that
+       are neither symmetric nor round. The model applies c[n] vos, and the
+       logic bench checks with a large vos that CHOP removes it and that a
+       one-cycle slip does not. A planted slip of the sequence is caught.
+       The channel changes of the agreement bench come with the multiplexer.
+     - ``agree``, ``logic_bench``, the planted fault ``logic_chop_slip``
+   * - MD4
+     - Leaf schematics carry estimates for routes that leave the cell (bias
+       20 fF on IBO and IBB, adder 10 fF a gate, ncbuf 20 fF an output).
+       Dropping every wire load of a drawn cell deletes routes that no layout
+       holds.
+     - optimistic figures on drawn cells
+     - Estimates for routes that leave a cell move up to the modulator level
+       when the cell is drawn. Only the integrator core is drawn so far, and
+       its joining-net estimates already sit in the integrator and modulator
+       levels. The other cells keep their estimates until they are drawn.
+     - the whole-circuit benches; the modulator level

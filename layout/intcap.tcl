@@ -1,4 +1,5 @@
-# intcap: Cs and Ci in one common-centroid array of 0.1 pF MIM units, switches below it
+# intcap: Cs and Ci in one common-centroid array of 0.1 pF MIM units, switches and the ota's
+# chopper below it
 
 units microns
 snap internal
@@ -187,8 +188,9 @@ foreach net [concat $positive $negative] {
 }
 
 # each net drops on m2 to its row below the array, most through a gap between two columns; the
-# summing nodes go down under a Ci plate, away from the Cs plate on the other side of the gap
-set low_y [dict create OUTP -26.0 OUTN -27.6 TP -29.2 TN -29.2 SUMN -30.8 SUMP -30.8 BP -32.4 BN -32.4]
+# summing nodes go down under a Ci plate, away from the Cs plate on the other side of the gap.
+# the summing-node rows, which run out to the chopper, sit between the output and top-plate rows
+set low_y [dict create OUTP -26.0 OUTN -27.6 SUMN -29.2 SUMP -29.2 TP -30.8 TN -30.8 BP -32.4 BN -32.4]
 set drops {SUMN -8.9 TP -10.3 OUTP -19.7 BP -20.3 SUMP 8.9 TN 10.3 OUTN 19.7 BN 20.3}
 set low_x [dict create]
 foreach {net x} $drops {
@@ -260,7 +262,16 @@ foreach r {0 3} {
 set ring_top -34.0
 set via_y -33.4
 set track_y [dict create VSS -40.0 VDD -40.8 VCMI -41.6 VREF -42.4 INP -43.2 INN -43.2 \
-    P1 -44.0 P1D -44.8 P1DB -45.6 P2 -46.4 DP -47.2 DPB -48.0 DN -48.8 DNB -49.6 RST -50.4 RSTB -51.2]
+    P1 -44.0 P1D -44.8 P1DB -45.6 P2 -46.4 DP -47.2 DPB -48.0 DN -48.8 DNB -49.6 RST -50.4 RSTB -51.2 \
+    CH -52.0 CHB -52.8 OOP -54.8 OON -57.2 OIP -62.0 OIN -64.4]
+set edge 89.5
+
+# the ota's terminals run only between their drops, its outputs above its inputs with a grounded
+# track between them and another below. a capacitance between an ota input and an ota output
+# holds a charge that follows x, and every reversal of the chopper moves it onto a summing node
+set local_tracks {OOP OON OIP OIN}
+set shield_y {-59.6 -66.8}
+set track_x [dict create]
 
 proc stub {x net} {
     global low_y low_x via_y
@@ -272,10 +283,11 @@ proc stub {x net} {
 }
 
 proc drop {x y0 net} {
-    global track_y
+    global track_y track_x
     set y [dict get $track_y $net]
     vwire m1 $x $y0 $y 0.23
     via via1 $x $y
+    dict lappend track_x $net $x
 }
 
 # ring half-sizes, gate pad offset, ring m1 offset and lower end, source-drain strip offset
@@ -349,24 +361,71 @@ foreach side {-1 1} {
     switch_turned MI${h}P pfet_01v8_lvt p2 2 0.35 [expr {$side * 37.5}] $side $b $in P1DB VDD
 }
 
+# chopper: each side holds the switches of its own summing node and output, the input pair
+# beside the bottom-plate switches and the output pair outward, so the two sides mirror each
+# other with P and N exchanged. the outermost pmos stands beyond the ring's ground drop
+foreach side {-1 1} {
+    if {$side < 0} {
+        lassign {SUMN OIN OIP MHIN MHXN OUTP OOP OON MHOP MHYN} sum in_straight in_cross \
+            in_name in_cross_name out out_straight out_cross out_name out_cross_name
+    } else {
+        lassign {SUMP OIP OIN MHIP MHXP OUTN OON OOP MHON MHYP} sum in_straight in_cross \
+            in_name in_cross_name out out_straight out_cross out_name out_cross_name
+    }
+    switch_turned ${in_name}N nfet_01v8_lvt n1 1 0.15 [expr {$side * 42.5}] $side $sum $in_straight CHB VSS
+    switch_turned ${in_name}P pfet_01v8_lvt p2 2 0.35 [expr {$side * 47.0}] $side $sum $in_straight CH VDD
+    switch_turned ${in_cross_name}N nfet_01v8_lvt n1 1 0.15 [expr {$side * 52.0}] $side $sum $in_cross CH VSS
+    switch_turned ${in_cross_name}P pfet_01v8_lvt p2 2 0.35 [expr {$side * 56.5}] $side $sum $in_cross CHB VDD
+    switch_turned ${out_name}N nfet_01v8_lvt n2 2 0.15 [expr {$side * 62.0}] $side $out $out_straight CHB VSS
+    switch_turned ${out_name}P pfet_01v8_lvt p4 4 0.35 [expr {$side * 68.5}] $side $out $out_straight CH VDD
+    switch_turned ${out_cross_name}N nfet_01v8_lvt n2 2 0.15 [expr {$side * 75.0}] $side $out $out_cross CH VSS
+    switch_turned ${out_cross_name}P pfet_01v8_lvt p4 4 0.35 [expr {$side * 86.0}] $side $out $out_cross CHB VDD
+}
+
+# the top-plate rows run on beneath the summing-node rows as far as the bottom-plate rows reach,
+# so that no bottom plate lies beside a summing node on its way out to the chopper
+dict lappend low_x TP -38.3
+dict lappend low_x TN 38.3
+
 # rows below the array, each as long as its stubs need
 dict for {net xs} $low_x {
     set xs [lsort -real $xs]
     hwire m3 [dict get $low_y $net] [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] 0.8
 }
 
+# beside the summing-node rows each side's output row widens over the row of the other output,
+# so that the two summing nodes see the same neighbour, their own Ci's output plate
+rect m3 -57.2 -28.0 -9.5 -25.6
+rect m3 9.5 -28.0 57.2 -25.6
+
 # control tracks across the whole cell
 dict for {net y} $track_y {
+    if {$net in $local_tracks} {
+        set xs [lsort -real [dict get $track_x $net]]
+        hwire m2 $y [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] 0.4
+        continue
+    }
     switch $net {
-        INP { hwire m2 $y -82.0 -0.5 0.4 }
-        INN { hwire m2 $y 0.5 82.0 0.4 }
-        default { hwire m2 $y -82.0 82.0 0.4 }
+        INP { hwire m2 $y -$edge -0.5 0.4 }
+        INN { hwire m2 $y 0.5 $edge 0.4 }
+        default { hwire m2 $y -$edge $edge 0.4 }
     }
 }
 
 # array ring to the ground track at both ends
 foreach side {1 -1} {
     drop [expr {$side * $ring_x}] [expr {-$ring_y}] VSS
+}
+
+# shields, joined to the ground track at both ends
+foreach y $shield_y {
+    hwire m2 $y -$edge $edge 0.4
+    foreach side {-1 1} {
+        set x [expr {$side * ($edge - 0.3)}]
+        vwire m1 $x [dict get $track_y VSS] $y 0.23
+        via via1 $x [dict get $track_y VSS]
+        via via1 $x $y
+    }
 }
 
 # port labels
@@ -376,7 +435,14 @@ proc port_label {net layer x y} {
     port make
 }
 dict for {net y} $track_y {
-    port_label $net m2 [expr {$net eq "INN" ? 81.5 : -81.5}] $y
+    if {$net in $local_tracks} {
+        set x [lindex [lsort -real [dict get $track_x $net]] 0]
+    } elseif {$net eq "INN"} {
+        set x [expr {$edge - 0.5}]
+    } else {
+        set x [expr {0.5 - $edge}]
+    }
+    port_label $net m2 $x $y
 }
 foreach net {SUMP SUMN OUTP OUTN} {
     set x [expr {$net in $positive ? 40.0 : -40.0}]

@@ -3,13 +3,13 @@
 xbias VDD VSS IBO IBB VCMI VCMO bias
 
 xclk VDD VSS CLK V RSTQ SELQ PA PAB PC P1 P1B P1D P1DB P2 P2B DP DPB DN DNB CV1 CV1B CV0 CV0B
-+ RST RSTB SA SAB CA CAB ZA ZAB SB SBB CB CBB ZB ZBB clkgen
++ RST RSTB SA SAB CA CAB ZA ZAB SB SBB CB CBB ZB ZBB CHQ CH CHB clkgen
 
-xint VDD VSS INP INN VREF VCMI VCMO IBO OUTP OUTN P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB integrator
+xint VDD VSS INP INN VREF VCMI VCMO IBO OUTP OUTN P1 P1B P1D P1DB P2 P2B DP DPB DN DNB RST RSTB CH CHB integrator
 
 xadd VDD VSS INP INN OUTP OUTN VREF VCMI VCMO GP GN BUFP BUFN PA PAB P2 P2B CV1 CV1B CV0 CV0B
 + RST RSTB SA SAB CA CAB ZA ZAB SB SBB CB CBB ZB ZBB adder
-xbuf VDD VSS GP GN BUFP BUFN IBB ncbuf
+xbuf VDD VSS GP GN BUFP BUFN IBB CH CHB ncbuf
 xcmp VDD VSS GP GN PC V VB comp
 
 * logic edge: the logic's outputs enter and the bit leaves through kit buffers
@@ -57,4 +57,6 @@ cwc28 CBB VSS 25f
 cwc29 ZB VSS 25f
 cwc30 ZBB VSS 25f
 cwc31 PC VSS 10f
+cwc32 CH VSS 40f
+cwc33 CHB VSS 40f
 .ends

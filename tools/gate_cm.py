@@ -14,7 +14,7 @@ import strobes  # noqa: E402
 
 CONFIG = "signoff/neptic.toml"
 CORNERS = ["ss_cold", "ff_hot"]
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 CODES = ("dout_neg", "dout_pos", "dout_mid", "mid_err_lsb", "offset_codes", "gain_err_pct")
 INPUTS = ("-90 %", "+90 %", "0")
 
@@ -30,15 +30,17 @@ def run_folder(out, corner):
 
 
 def figures(folder):
-    path = os.path.join(folder, "run.log")
+    # the deck's measurements are in run.log, the strobe figures in the post step's log
     found = {}
-    if not os.path.exists(path):
-        return found
-    with open(path, encoding="utf-8", errors="replace") as log:
-        for line in log:
-            match = FIGURE.match(line.strip())
-            if match:
-                found[match.group(1)] = float(match.group(2))
+    for name in ("run.log", "post.log"):
+        path = os.path.join(folder, name)
+        if not os.path.exists(path):
+            continue
+        with open(path, encoding="utf-8", errors="replace") as log:
+            for line in log:
+                match = FIGURE.match(line.strip())
+                if match:
+                    found[match.group(1)] = float(match.group(2))
     return found
 
 
@@ -68,6 +70,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gate_cm")
     parser.add_argument("--read", action="store_true", help="write the page from finished runs in --out")
+    parser.add_argument("--circuit", default="", help="a sentence on the circuit that ran, put before the tables")
     args = parser.parse_args()
 
     status = 0
@@ -122,8 +125,16 @@ def main():
              "conversions at -90 %, +90 % and 0 of full scale, each after a channel switch) on the whole",
              "circuit with its logic and the extracted integrator core. It is (GP + GN)/2 less VCMO, where",
              "the strobe passes a tenth of the supply, before the comparator's kickback.", "",
-             f"Run of {when} by ``make gate-cm``:", ""]
+             f"Runs of {when}, " + ("read from their folders by ``tools/gate_cm.py --read``:" if args.read
+                                     else "by ``make gate-cm``:"), ""]
     lines += [f"- ``{command}``" for command in commands] + [""]
+    if args.circuit:
+        lines += [args.circuit, ""]
+    drifts = [abs(float(row[4]) - float(row[3])) for row in gate_rows if row[1] != "failed"]
+    drifts += [abs(float(row[5]) - float(row[3])) for row in gate_rows if row[1] != "failed"]
+    if drifts and len(drifts) == 2 * len(CORNERS) * len(INPUTS):
+        lines += [f"Over a conversion the common mode moves at most {max(drifts):.1f} mV from its value at the",
+                  "first strobe.", ""]
     lines += table(["corner", "input", "strobes", "first, mV", "lowest, mV", "highest, mV", "gates, V"], gate_rows)
     lines += ["", "Codes (16-bit DOUT) and the figures of the conversion bench:", ""]
     lines += table(["corner"] + list(CODES), code_rows)

@@ -13,7 +13,7 @@ BENCH = "offset128"
 SAMPLES = 10
 VREF = 0.8
 FULL_SCALE = 0.75
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 FOLDER = re.compile(r"chop_([0-9.]+)_sample_([0-9]+)$")
 
 
@@ -43,8 +43,13 @@ def collect(out):
         if not match:
             continue
         key = (int(float(match.group(1))), int(match.group(2)))
-        path = os.path.join(folder, "run.log")
-        results[key] = figures(path) if os.path.exists(path) else {}
+        # the deck's measurements are in run.log, the figures of the post step in post.log
+        found = {}
+        for name in ("run.log", "post.log"):
+            path = os.path.join(folder, name)
+            if os.path.exists(path):
+                found.update(figures(path))
+        results[key] = found
     return results
 
 

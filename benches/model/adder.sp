@@ -25,7 +25,7 @@ vsell sells 0 pulse(0 {vdd} 1.001u e e {1u-e} 2u)
 rsell sells sell 100
 
 xclk vdd 0 clk q rstq selq pa pab pc p1 p1b p1d p1db p2 p2b dp dpb dn dnb cv1 cv1b cv0 cv0b rst rstb
-+ sa sab ca cab za zab sb sbb cb cbb zb zbb clkgen
++ sa sab ca cab za zab sb sbb cb cbb zb zbb 0 ch chb clkgen
 xbr rstl 0 0 vdd vdd rstq sky130_fd_sc_hd__buf_1
 xbs sell 0 0 vdd vdd selq sky130_fd_sc_hd__buf_1
 
@@ -60,7 +60,7 @@ rxn xns outn 20k
 * the adder with its buffer and comparator, as in the modulator
 xadd vdd 0 inp inn outp outn vrefp vcmi vcmo gp gn bufp bufn pa pab p2 p2b cv1 cv1b cv0 cv0b
 + rst rstb sa sab ca cab za zab sb sbb cb cbb zb zbb adder
-xbuf vdd 0 gp gn bufp bufn ibb ncbuf
+xbuf vdd 0 gp gn bufp bufn ibb ch chb ncbuf
 xcmp vdd 0 gp gn pc q qb comp
 cwg1 gp 0 5f
 cwg2 gn 0 5f

@@ -43,7 +43,7 @@ rdbkn xadd.kbn vcmo 100meg
 * ncbuf from noiseless inputs at vcmo, capturing on its capacitor pair as in the ncbuf bench
 bbinp binp 0 v = v(vcmo)
 bbinn binn 0 v = v(vcmo)
-xbuf vdd 0 binp binn outp_b outn_b ibb ncbuf
+xbuf vdd 0 binp binn outp_b outn_b ibb 0 vdd ncbuf
 vcap cap 0 {vdd}
 vcapb capb 0 0
 vzero zero 0 0

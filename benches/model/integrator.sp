@@ -47,9 +47,14 @@ rdpb dpbs dpb 100
 rrst rsts rst 100
 rrstb rstbs rstb 100
 
+* chopper in the base mode
+vch ch 0 0
+vchb chb 0 {vdd}
+
 * integrator core with the adder branch as load
-xota vdd 0 sump sumn outp outn vcmo ibo p1 p1b p2 p2b ota
-xcap vdd 0 inp inn vref vcmi sump sumn outp outn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
+xota vdd 0 oip oin oop oon vcmo ibo p1 p1b p2 p2b ota
+xcap vdd 0 inp inn vref vcmi sump sumn outp outn p1 p1d p1db p2 dp dpb dn dnb rst rstb
++ oip oin oop oon ch chb intcap
 cloadp outp 0 0.15p
 cloadn outn 0 0.15p
 

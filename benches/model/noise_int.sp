@@ -46,13 +46,20 @@ rdp dps dp 100
 rdpb dpbs dpb 100
 rrst rsts rst 100
 rrstb rstbs rstb 100
+vch ch 0 0
+vchb chb 0 {vdd}
 
-* ota side of the break: adder load, output wiring and a replica of the ci and cs network
-xota vdda 0 sump sumn ap an vcmo ibo p1 p1b p2 p2b ota
-cloadp ap 0 0.15p
-cloadn an 0 0.15p
-crepp ap repp 1p
-crepn an repn 1p
+* ota side of the break: a replica of the closed output chopper switch, then the adder load,
+* output wiring and a replica of the ci and cs network
+xota vdda 0 oip oin ap an vcmo ibo p1 p1b p2 p2b ota
+xrnp ap vdd rp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xrpp rp 0 ap vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xrnn an vdd rn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xrpn rn 0 an vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+crlp rp 0 0.15p
+crln rn 0 0.15p
+crepp rp repp 1p
+crepn rn repn 1p
 csrp repp 0 0.45p
 csrn repn 0 0.45p
 
@@ -64,8 +71,11 @@ cbrkn bn injn 1e-18
 vinjp injp 0 dc 0 ac 0.5
 vinjn injn 0 dc 0 ac 0.5 180
 
-* network side
-xcap vdd 0 inp inn vref vcmi sump sumn bp bn p1 p1d p1db p2 dp dpb dn dnb rst rstb intcap
+* network side, from the ota's own outputs through the chopper in the base mode
+xcap vdd 0 inp inn vref vcmi sump sumn cp cn p1 p1d p1db p2 dp dpb dn dnb rst rstb
++ oip oin bp bn ch chb intcap
+cloadp cp 0 0.15p
+cloadn cn 0 0.15p
 
 * the cmfb node and the output common mode have no dc path: they start from their references
 * through switches that open at 20 ns. for the operating point each capacitor-only node is held
@@ -78,10 +88,10 @@ vstart start 0 dc 0 pwl(0 1 20n 1 21n 0)
 sfcb xota.cmfb xota.bn start 0 swfix
 sfop ap vcmo start 0 swfix
 sfon an vcmo start 0 swfix
-vfsn bp fsn dc {0.25*vdd}
+vfsn cp fsn dc {0.25*vdd}
 lfsn fsn fsn1 1e-9
 sfsn fsn1 sumn hold 0 swfix
-vfsp bn fsp dc {0.25*vdd}
+vfsp cn fsp dc {0.25*vdd}
 lfsp fsp fsp1 1e-9
 sfsp fsp1 sump hold 0 swfix
 ecm outcm 0 vol='(v(ap) + v(an)) / 2'
@@ -94,20 +104,20 @@ sfrn repn frn1 both 0 swfix
 lfrn frn1 vcmi 1e-9
 
 * probes: differential voltage across ci and across cs
-ecip cip 0 bp sumn 1
-ecin cin 0 bn sump 1
+ecip cip 0 cp sumn 1
+ecin cin 0 cn sump 1
 ecsp csp 0 xcap.tp xcap.bp 1
 ecsn csn 0 xcap.tn xcap.bn 1
 
 .control
 * klu breaks .noise, so this deck stays on the sparse solver
-save v(ap) v(an) v(bp) v(bn) v(sump) v(sumn) v(xota.cmfb) v(xota.fa) v(xota.fb)
+save v(ap) v(an) v(bp) v(bn) v(cp) v(cn) v(sump) v(sumn) v(oip) v(oin) v(xota.cmfb) v(xota.fa) v(xota.fb)
 tran 0.5n 2.5u
 let n = length(time) - 1
 let end_ap = v(ap)[n]
 let end_an = v(an)[n]
-let ci_p = v(bp)[n] - v(sumn)[n]
-let ci_n = v(bn)[n] - v(sump)[n]
+let ci_p = v(cp)[n] - v(sumn)[n]
+let ci_n = v(cn)[n] - v(sump)[n]
 let cc = (v(ap)[n] + v(an)[n]) / 2 - v(xota.cmfb)[n]
 alter vfsn dc = ci_p
 alter vfsp dc = ci_n
@@ -119,6 +129,8 @@ end
 * integrating phase, loop closed; the replica of the network is taken off the output
 alter crepp = 1e-18
 alter crepn = 1e-18
+alter crlp = 1e-18
+alter crln = 1e-18
 op
 let err = max(abs(v(ap) - tran1.end_ap), abs(v(an) - tran1.end_an))
 let err = max(err, abs(v(sump) - tran1.v(sump)[tran1.n]))
@@ -152,12 +164,14 @@ alter vdn dc = @VDD@
 alter vdnb dc = 0
 alter crepp = 1p
 alter crepn = 1p
+alter crlp = 0.15p
+alter crln = 0.15p
 alter lbrkp = 1e12
 alter lbrkn = 1e12
 alter cbrkp = 1
 alter cbrkn = 1
 ac dec 10 1 10
-let aota = (v(ap) - v(an)) / (v(sump) - v(sumn))
+let aota = (v(ap) - v(an)) / (v(oip) - v(oin))
 let gain_db = db(aota[0])
 echo "ota_gain_db = $&gain_db"
 .endc

@@ -42,6 +42,8 @@ range -40 to 125 C, the clock 1 MHz and the reference 0.8 V.
 | RST_N | input | asynchronous reset of the logic, active low |
 | START | input | a rising edge, sampled by CLK, starts a conversion; one during a conversion restarts it; held high, it starts one |
 | FAST | input | taken at START: 0 for 128 cycles and 12 bits, 1 for 32 cycles and 8 bits |
+| FILT | input | taken at START: 0 for the plain decimation (A2), 1 for the third accumulator (A3), see Modes |
+| CHOP | input | taken at START: 1 chops the OTA with the fractal sequence, see Modes |
 | DOUT[15:0] | output | two's complement, left-justified, +32767 at +0.6 V; the 12-bit code is DOUT[15:4], the 8-bit code DOUT[15:8]; held until the next result |
 | DRDY | output | high for one CLK cycle when DOUT is new |
 | BUSY | output | high from the sampled START until DRDY |
@@ -64,8 +66,8 @@ during a conversion abandons it, and no DRDY is given for it.
 |---|---|
 | 0 | BUSY rises, the logic requests the reset |
 | 1 | analog reset (retimed request) |
-| 2 to M + 1 | M conversion cycles; A1 += v, A2 += A1 at each rising edge |
-| M + 2 | A2 scaled to DOUT, rounded and clipped |
+| 2 to M + 1 | M conversion cycles; A1 += v, A2 += A1 and A3 += A2 at each rising edge |
+| M + 2 | A2 (FILT low) or A3 (FILT high) scaled to DOUT, rounded and clipped |
 | M + 3 | DOUT, OVR and DRDY change; BUSY falls |
 
 In each cycle CLK high is the sampling phase (P1) and CLK low the integrating
@@ -85,6 +87,33 @@ released at least one CLK cycle before it. This is what every conversion
 bench does: VDD ramps from 0 V in 10 us, RST_N rises 2 us after the ramp and
 the first START comes 20.2 us after it. An earlier START has not been
 simulated.
+
+## Modes
+
+FILT and CHOP are taken at START, as FAST is. With both low Neptic is the
+converter described above, and every row of the specification is judged in
+that mode.
+
+| pin | low | high |
+|---|---|---|
+| FILT | DOUT = A2 x 32768 / (0.75 W), W = M(M+1)/2 | DOUT = A3 x 32768 / (0.75 W3), W3 = M(M+1)(M+2)/6 (357,760 at 128 cycles, 5,984 at 32), with A3 += A2 (20 bits with its sign) |
+| CHOP | nothing is chopped | in the cycles where c[n] = -1 the OTA's inputs and outputs are exchanged, and each noise-coupling buffer exchanges the roles of its two input transistors and of its two mirror devices |
+
+FILT is a choice of the logic alone. The loop and its bits do not change,
+and the error becomes the sum of e[m] over the conversion divided by W3 in
+place of e[M-1]/W. The scale is applied as a multiplication by 128,055 and a
+shift of 20 at 128 cycles, and by 119,624 and a shift of 14 at 32.
+
+CHOP uses the fractal sequence c[n] = (-1)^(number of ones in n), with n
+counted from 0 in each conversion (1, -1, -1, 1, -1, 1, 1, -1, ...). Over
+every eight cycles it cancels the zeroth, first and second moments, so an
+offset that enters as c[n] vos leaves no trace in A2 or A3 when M is a
+multiple of 8. The logic registers c[n] one rising edge ahead of cycle n, as
+it does SEL, and the clock generator retimes it through the same static
+latch, so the chopper changes only after P2D falls and before P1 rises. In
+the reset cycle c = +1. A one-cycle slip of the sequence would leave 1.5 %
+of the offset at 128 cycles and 5.7 % at 32 with A2 (2.3 % and 8.3 % with
+A3), which the logic bench checks against.
 
 ## Performance
 
