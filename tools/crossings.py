@@ -7,6 +7,8 @@ import re
 import subprocess
 import sys
 
+import runlog
+
 CONFIG = "crossings/neptic.toml"
 CORNERS = ["ss_cold", "ss_cold_hv", "ff_hot_lv", "ss_rc_low", "ff_rc_high"]
 BENCHES = ["tg", "bias_start", "clkgen", "comp", "ncbuf", "adder_g", "settle", "resid", "ota_pm", "cmfb_pm"]
@@ -48,15 +50,6 @@ def rows(out):
     return [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines[2:]]
 
 
-def table(header, body):
-    widths = [max(len(str(row[index])) for row in [header] + body) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in body]
-    lines.append(rule)
-    return lines
-
-
 def number(value):
     return "failed" if value is None else f"{value:.4g}"
 
@@ -69,7 +62,7 @@ def main():
             f"Run of {today} by ``make crossings`` (tools/crossings.py, which writes this file), on the",
             "schematics of the leaf cells and the extracted integrator core, as signoff/neptic.toml lists",
             "them. Each block's shortest bench ran once at each of these corners:", ""]
-    text += table(["corner", "process, supply, temperature, passives"], [[name, CORNER_TEXT[name]] for name in CORNERS])
+    text += runlog.table(["corner", "process, supply, temperature, passives"], [[name, CORNER_TEXT[name]] for name in CORNERS])
     text += [""]
     status = 0
     for bench in BENCHES:
@@ -85,7 +78,7 @@ def main():
         if names:
             body = [[name] + [number(results[corner].get(name) if results[corner] else None) for corner in CORNERS]
                     for name in names]
-            text += table(["figure"] + CORNERS, body) + [""]
+            text += runlog.table(["figure"] + CORNERS, body) + [""]
         for row in rows(out):
             text += [f"Row: {row[0]}. Limit {row[1]} {row[3]}, worst {row[2]} at {row[4]}: {row[7]}.", ""]
     text += ["The Row lines quote the table of ``signoff sim``, which words the verdict of every",

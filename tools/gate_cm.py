@@ -3,7 +3,6 @@
 import argparse
 import datetime
 import os
-import re
 import subprocess
 import sys
 
@@ -11,10 +10,10 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import strobes  # noqa: E402
+import runlog  # noqa: E402
 
 CONFIG = "signoff/neptic.toml"
 CORNERS = ["ss_cold", "ff_hot"]
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 CODES = ("dout_neg", "dout_pos", "dout_mid", "mid_err_lsb", "offset_codes", "gain_err_pct")
 INPUTS = ("-90 %", "+90 %", "0")
 
@@ -29,21 +28,6 @@ def run_folder(out, corner):
     return os.path.join(out, "spec", "conv128", corner)
 
 
-def figures(folder):
-    # the deck's measurements are in run.log, the strobe figures in the post step's log
-    found = {}
-    for name in ("run.log", "post.log"):
-        path = os.path.join(folder, name)
-        if not os.path.exists(path):
-            continue
-        with open(path, encoding="utf-8", errors="replace") as log:
-            for line in log:
-                match = FIGURE.match(line.strip())
-                if match:
-                    found[match.group(1)] = float(match.group(2))
-    return found
-
-
 def gate_common_mode(folder):
     """Gate common mode less vcmo at each strobe, in mV, one array a conversion."""
     record = strobes.supply_up(strobes.read_record(os.path.join(folder, "strobes.dat")))
@@ -55,15 +39,6 @@ def gate_common_mode(folder):
     common = 1e3 * ((gp + gn) / 2 - vcmo)
     absolute = (gp + gn) / 2
     return [(common[members], absolute[members]) for members in conversions]
-
-
-def table(header, body):
-    widths = [max(len(str(row[index])) for row in [header] + body) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in body]
-    lines.append(rule)
-    return lines
 
 
 def main():
@@ -94,7 +69,7 @@ def main():
                 print(printed[-3000:], file=sys.stderr)
         commands.append(" ".join(command))
         folder = run_folder(out, corner)
-        found = figures(folder)
+        found = runlog.figures(folder)
         try:
             conversions = gate_common_mode(folder)
         except (OSError, ValueError) as problem:
@@ -135,13 +110,13 @@ def main():
     if drifts and len(drifts) == 2 * len(CORNERS) * len(INPUTS):
         lines += [f"Over a conversion the common mode moves at most {max(drifts):.1f} mV from its value at the",
                   "first strobe.", ""]
-    lines += table(["corner", "input", "strobes", "first, mV", "lowest, mV", "highest, mV", "gates, V"], gate_rows)
+    lines += runlog.table(["corner", "input", "strobes", "first, mV", "lowest, mV", "highest, mV", "gates, V"], gate_rows)
     lines += ["", "Codes (16-bit DOUT) and the figures of the conversion bench:", ""]
-    lines += table(["corner"] + list(CODES), code_rows)
+    lines += runlog.table(["corner"] + list(CODES), code_rows)
     names = sorted({name for values in other.values() for name in values})
     body = [[name] + ["failed" if other[corner].get(name) is None else f"{other[corner][name]:g}" for corner in CORNERS]
             for name in names]
-    lines += [""] + table(["figure"] + CORNERS, body) + [""]
+    lines += [""] + runlog.table(["figure"] + CORNERS, body) + [""]
     with open("doc/gate_cm.rst", "w", encoding="utf-8") as page:
         page.write("\n".join(lines).rstrip() + "\n")
     return status

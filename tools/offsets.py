@@ -8,12 +8,13 @@ import re
 import subprocess
 import sys
 
+import runlog
+
 CONFIG = "offsets/neptic.toml"
 BENCH = "offset128"
 SAMPLES = 10
 VREF = 0.8
 FULL_SCALE = 0.75
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 FOLDER = re.compile(r"chop_([0-9.]+)_sample_([0-9]+)$")
 
 
@@ -25,16 +26,6 @@ def run(out, chop, jobs):
     return command, done.returncode, done.stdout + done.stderr
 
 
-def figures(path):
-    found = {}
-    with open(path, encoding="utf-8", errors="replace") as log:
-        for line in log:
-            match = FIGURE.match(line.strip())
-            if match:
-                found[match.group(1)] = float(match.group(2))
-    return found
-
-
 def collect(out):
     """Figures of each run in the folder, keyed by (chop, sample)."""
     results = {}
@@ -43,13 +34,7 @@ def collect(out):
         if not match:
             continue
         key = (int(float(match.group(1))), int(match.group(2)))
-        # the deck's measurements are in run.log, the figures of the post step in post.log
-        found = {}
-        for name in ("run.log", "post.log"):
-            path = os.path.join(folder, name)
-            if os.path.exists(path):
-                found.update(figures(path))
-        results[key] = found
+        results[key] = runlog.figures(folder)
     return results
 
 
@@ -68,15 +53,6 @@ def count_of(found, name):
 
 def text(value, form):
     return "failed" if value is None else format(value, form)
-
-
-def table(header, body):
-    widths = [max(len(str(row[index])) for row in [header] + body) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in body]
-    lines.append(rule)
-    return lines
 
 
 def millivolts(code):
@@ -120,7 +96,7 @@ def page(results, command, when, chops):
              "code is the 16-bit DOUT, and the input-referred figures scale it by 0.75 VREF / 32768 with",
              "VREF = 0.8 V (LSB12 is 16 codes, 18.3 uV a code).", "",
              f"Run of {when}: ``{' '.join(command)}``, written by ``make offsets``.", ""]
-    lines += table(header, body)
+    lines += runlog.table(header, body)
     lines += ["",
               "Flips and slips are the solver-integrity counts of the conversion benches (a decision that",
               "changed after it was taken, a cycle in which the series switches did not hand over once),",

@@ -203,26 +203,18 @@ module neptic_ctrl_tb;
         bit clipped;
         #1700 rst_n = 1'b1;
 
-        in_range(-0.675, 1'b0, 1'b0);
-        in_range(0.675, 1'b0, 1'b0);
-        in_range(0.0, 1'b0, 1'b0);
-        in_range(0.3, 1'b0, 1'b0);
-        in_range(-0.51, 1'b0, 1'b0);
-        in_range(-0.675, 1'b1, 1'b0);
-        in_range(0.675, 1'b1, 1'b0);
-        in_range(0.0, 1'b1, 1'b0);
-        in_range(0.123, 1'b1, 1'b0);
-
-        // A3 at both lengths
-        in_range(-0.675, 1'b0, 1'b1);
-        in_range(0.675, 1'b0, 1'b1);
-        in_range(0.0, 1'b0, 1'b1);
-        in_range(0.3, 1'b0, 1'b1);
-        in_range(-0.51, 1'b0, 1'b1);
-        in_range(-0.675, 1'b1, 1'b1);
-        in_range(0.675, 1'b1, 1'b1);
-        in_range(0.0, 1'b1, 1'b1);
-        in_range(0.123, 1'b1, 1'b1);
+        // A2, then A3, at both lengths
+        for (int filt_mode = 0; filt_mode < 2; filt_mode++) begin
+            in_range(-0.675, 1'b0, filt_mode[0]);
+            in_range(0.675, 1'b0, filt_mode[0]);
+            in_range(0.0, 1'b0, filt_mode[0]);
+            in_range(0.3, 1'b0, filt_mode[0]);
+            in_range(-0.51, 1'b0, filt_mode[0]);
+            in_range(-0.675, 1'b1, filt_mode[0]);
+            in_range(0.675, 1'b1, filt_mode[0]);
+            in_range(0.0, 1'b1, filt_mode[0]);
+            in_range(0.123, 1'b1, filt_mode[0]);
+        end
 
         // full scale and beyond clip and flag
         convert(0.8, 1'b0, 1'b0, 1'b0, code, clipped);
