@@ -63,7 +63,7 @@ def lsb12(code):
     return None if code is None else code / 16
 
 
-def page(results, command, when, chops):
+def page(results, command, when, chops, circuit=""):
     body = []
     status = 0
     for sample in range(1, SAMPLES + 1):
@@ -96,6 +96,8 @@ def page(results, command, when, chops):
              "code is the 16-bit DOUT, and the input-referred figures scale it by 0.75 VREF / 32768 with",
              "VREF = 0.8 V (LSB12 is 16 codes, 18.3 uV a code).", "",
              f"Run of {when}: ``{' '.join(command)}``, written by ``make offsets``.", ""]
+    if circuit:
+        lines += [circuit, ""]
     lines += runlog.table(header, body)
     lines += ["",
               "Flips and slips are the solver-integrity counts of the conversion benches (a decision that",
@@ -110,6 +112,7 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/offsets")
     parser.add_argument("--read", action="store_true", help="write the page from a finished run in --out")
+    parser.add_argument("--circuit", default="", help="a sentence on the circuit that ran, put before the table")
     args = parser.parse_args()
 
     chops = (0, 1) if args.chop == "both" else (int(args.chop),)
@@ -130,7 +133,7 @@ def main():
         if code != 0:
             print(printed[-3000:], file=sys.stderr)
 
-    lines, status = page(collect(args.out), command, when, chops)
+    lines, status = page(collect(args.out), command, when, chops, args.circuit)
     with open("doc/offsets.rst", "w", encoding="utf-8") as output:
         output.write("\n".join(lines).rstrip() + "\n")
     return 1 if code != 0 or status != 0 else 0

@@ -115,48 +115,113 @@ the reset cycle c = +1. A one-cycle slip of the sequence would leave 1.5 %
 of the offset at 128 cycles and 5.7 % at 32 with A2 (2.3 % and 8.3 % with
 A3), which the logic bench checks against.
 
+The input chopper sits between the summing nodes and the OTA's gates and the
+output chopper between the OTA's outputs and Ci, both low-Vt transmission
+gates of sizes already in use (1/0.15 with 2/0.35, and 2/0.15 with 4/0.35).
+The OTA then has P1, up to the strobe, to finish a reversal. Each
+noise-coupling buffer is chopped inside, by exchanging the roles of its two
+input transistors and of its two mirror devices, so that its input and
+output nodes never change and no charge moves between the comparator's
+floating gates.
+
+| figure | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|
+| SNDR at -1 dBFS, 128 cycles, FILT high | 78.79 dB | 79.27 dB | 77.27 dB | model |
+| INL at 128 cycles, FILT high | 0.43 LSB12 | 0.54 LSB12 | 0.33 LSB12 | model |
+| agreement with CHOP and FILT high, five inputs, 32 cycles | 0 codes | 0 codes | 0 codes | model against the whole circuit |
+| settling after a reversal at the peak of x | 0.00032 % | 0.0094 % | 0.00025 % | extracted core |
+
+FILT's gain error before trim in the ideal loop is -0.036 % at 128 cycles
+and -0.48 % at 32 (-0.050 % and -0.11 % with FILT low), from the codes at
+-90 % and +90 %. The offsets with CHOP low and high are under Offset and
+gain error.
+
 ## Performance
 
-Every figure in this section comes from one run, `signoff run
-signoff/neptic.toml` on commit 4bd79ca of 2026-12-22 (the sign-off run),
-unless its row says otherwise. Its verdict was SIGNOFF PASS. "Extracted core"
-means that the OTA and the integrator network (`ota`, `intcap`) are
-simulated from their extracted layout and the other blocks from their
-schematics. Model figures come from the real-number model with the block
-parameters that the same run simulated at that corner.
+Every figure in this section comes from one run, the `signoff run
+signoff/neptic.toml` of `.ci/run` in a fresh clone of 28cdb6c of
+2026-12-23 (the sign-off run), unless its row says otherwise. Every row
+of its spec check passed, and its verdict was SIGNOFF FAIL on the planted
+fault `ncbuf_miller_size`, which was not caught at ff_hot (see Planted
+faults). "Extracted core" means that the OTA and the integrator
+network with the OTA's chopper (`ota`, `intcap`) are simulated from their
+extracted layout and the other blocks from their schematics. Model figures
+come from the real-number model with the block parameters that the same run
+simulated at that corner. The rows of the specification judge the base mode
+(FILT and CHOP low); the rows marked as the project's own judge the modes.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | conv128_mid, midscale error at 128 cycles | <= 2 LSB12 | 0.00 | | | whole circuit with its logic, extracted core |
 | conv32_mid, midscale error at 32 cycles | <= 1.5 LSB8 | 0.00 | 0.00 | 0.00 | as above |
-| conv32_mid_mc, 10 mismatch samples | <= 1.5 LSB8 | 0.00 to 0.65 | | | as above |
-| settle, error 400 ns into the integrating phase | <= 0.025 % | 0.00020 | 0.0070 | 0.00043 | extracted core |
-| ota_pm, differential phase margin | >= 60 deg | 88.75 | 90.18 | 88.82 | extracted core |
-| cmfb_pm, common-mode phase margin | >= 45 deg | 86.39 | 85.86 | 86.83 | extracted core |
+| conv32_mid_mc, 10 mismatch samples | <= 1.5 LSB8 | 0.00 to 0.33 | | | as above |
+| settle, error 400 ns into the integrating phase | <= 0.025 % | 0.00031 | 0.0201 | 0.00040 | extracted core |
+| settle_chop (project), the same after a chopper reversal at the peak of x | <= 0.025 % | 0.00032 | 0.0094 | 0.00025 | extracted core |
+| settle_chop_shift (project), change of x across that reversal | <= 1 mV | 0.15 | 0.38 | 0.16 | extracted core |
+| ota_pm, differential phase margin | >= 60 deg | 87.96 | 87.36 | 88.34 | extracted core |
+| cmfb_pm, common-mode phase margin | >= 45 deg | 87.97 | 89.52 | 88.11 | extracted core |
 | bias_start, current error 20 us after a 10 us ramp | <= 1 % | 0.00020 | 0.00014 | 0.00017 | schematic |
-| model_inl, INL at 128 cycles after endpoint correction | <= 2 LSB12 | 0.68 | 0.72 | 0.72 | model |
-| model_sndr, SNDR at -1 dBFS, 128 cycles, thermal noise on | >= 70 dB | 73.18 | 73.75 | 72.55 | model |
-| model_sndr_stretch (stretch row) | >= 74 dB | 73.18 | | | model |
-| agree, largest difference of the 8-bit codes | <= 2 codes | 0 | 0 | 0 | model against the whole circuit |
-| power at 1 MHz, converting | <= 180 uW | 85.1 | | | analog 74.8 uW from the whole circuit (schematic, extracted core), logic 10.3 uW from the routed netlist |
+| model_inl, INL at 128 cycles after endpoint correction | <= 2 LSB12 | 0.75 | 0.65 | 0.70 | model |
+| model_sndr, SNDR at -1 dBFS, 128 cycles, thermal noise on | >= 70 dB | 73.16 | 73.77 | 72.54 | model |
+| model_sndr_stretch (stretch row) | >= 74 dB | 73.16 | | | model |
+| model_sndr_filt (project), as model_sndr with FILT high | >= 74 dB | 78.79 | 79.27 | 77.27 | model |
+| model_inl_filt (project), as model_inl with FILT high | <= 2 LSB12 | 0.43 | 0.54 | 0.33 | model |
+| agree, largest difference of the 8-bit codes, CHOP and FILT high | <= 2 codes | 0 | 0 | 0 | model against the whole circuit |
+| clkgen_ch_window, clkgen_ch_cycle (project), chopper edges outside SEL's window, cycles with the wrong level | 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
+| power at 1 MHz, converting | <= 180 uW | 91.6 | | | analog 75.0 uW from the whole circuit (schematic, extracted core), logic 16.6 uW from the routed netlist with FILT and CHOP high |
 | logic_bench, failures of the self-checking bench | 0 | 0 | | | logic in Icarus around the model |
 | logic_reset, unknown output bits after reset | 0 | 0 | | | logic in Icarus |
 | flow_violations, left after detailed routing | 0 | 0 | | | OpenROAD-flow-scripts, sky130_fd_sc_hd |
-| flow_slack_slow, worst setup or hold slack, 5 % derate | >= 0 ns | 0.78 (ss, -40 C, 1.60 V) | | | routed logic with its parasitics |
-| flow_slack_fast, worst setup or hold slack, 5 % derate | >= 0 ns | 0.20 (ff, -40 C, 1.95 V) | | | routed logic with its parasitics |
+| flow_slack_slow, worst setup or hold slack, 5 % derate | >= 0 ns | 0.81 (ss, -40 C, 1.60 V) | | | routed logic with its parasitics |
+| flow_slack_fast, worst setup or hold slack, 5 % derate | >= 0 ns | 0.21 (ff, -40 C, 1.95 V) | | | routed logic with its parasitics |
 
 The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high
 resistors and capacitors) and ff_hot (ff, 125 C, 1.98 V, low resistors and
 capacitors). The transistor conversions read -29487, +29487 and 0 at 128
-cycles and -29458, +29458 and 0 at 32 cycles at every corner. Offset and
-gain error are not trimmed and bind nothing. The three-point error is taken
-after endpoint correction through the codes at -90 % and +90 % of full
-scale. The power comprises the analog supply and reference currents over
-20 converting cycles and the logic's internal, switching and leakage power
-at the typical corner with the switching activity of a gate-level run of
-the routed netlist through a 128-cycle and a 32-cycle conversion. In that
-run the bit comes from a first-order loop of a constant input written in
-the testbench, not from the real-number model.
+cycles and -29458, +29458 and 0 at 32 cycles at every corner. The
+three-point error is taken after endpoint correction through the codes at
+-90 % and +90 % of full scale. The power comprises the analog supply and
+reference currents over 20 converting cycles and the logic's internal,
+switching and leakage power at the typical corner with the switching
+activity of a gate-level run of the routed netlist through a 128-cycle and
+a 32-cycle conversion with FILT and CHOP high, the mode with the most logic
+activity. In that run the bit comes from a first-order loop of a constant
+input written in the testbench, not from the real-number model. At 91.6 uW
+a conversion takes 12.0 nJ at 128 cycles (131 us from START to DRDY) and
+3.2 nJ at 32 cycles (35 us).
+
+### Offset and gain error
+
+Offset and gain error are not trimmed and bind nothing. The offset is DOUT
+at 0 V, and the gain error comes from the codes at -90 % and +90 % of full
+scale.
+
+| figure | tt | ss_cold | ff_hot | 10 mismatch samples |
+|---|---|---|---|---|
+| offset at 32 cycles (conv32) | 0 | 0 | 0 | -827 to +496 codes (up to 51.7 LSB12, 15.1 mV) |
+| gain error at 32 cycles (conv32) | -0.113 % | -0.113 % | -0.113 % | -0.676 to -0.113 % |
+| offset at 128 cycles (conv128; mismatch from the offsets run) | 0 | | | -635 to +519 codes with CHOP low (up to 39.7 LSB12, 11.6 mV), -11 to +11 with CHOP high (0.7 LSB12) |
+| gain error at 128 cycles (conv128) | -0.014 % | | | |
+
+Without mismatch the circuit is symmetric and the offset is exactly 0. At
+32 cycles the code moves in steps of 165.5, so the offset of a mismatch
+sample is read to that step, and the gain error is mostly the quantization
+of the two end codes (the ideal loop gives -0.11 %). The offsets run
+(`make offsets`, `doc/offsets.rst`) converts 0 V at 128 cycles on the 10
+samples with CHOP low and high. Where the offset comes from is in
+`doc/offset_split.rst`: on the two worst samples (of the circuit before the
+chopper) the OTA's input pair and the difference of the two noise-coupling
+buffers' offsets made almost all of it.
+
+## Drawn cells
+
+| cell | area | drawn by |
+|---|---|---|
+| intcap (Cs, Ci, the reset, DAC and chopper switches) | 16,455 um2 | `layout/intcap.tcl` |
+| ota (folded cascode with switched-capacitor CMFB) | 5,252 um2 | `layout/ota.tcl` |
+
+The areas are those that the sign-off's LVS check measured. The other cells
+are schematics.
 
 ## Block parameters of the model
 
@@ -207,39 +272,45 @@ ff_hot are met with that corner's leak (p = 0.99956).
 
 ## Stretch row
 
-The stretch row asks for 74 dB at tt. The model reads 73.18 dB. With no
-noise at all the loop's plain decimation weights give 74.1 dB, so the
-0.105 LSB12 of thermal noise and the block errors leave no room. An optimal
-decimation filter is the route to it, and it is not built.
+The stretch row asks for 74 dB at tt in the base mode. The model reads
+73.18 dB there. With no noise at all the loop's plain decimation weights
+give 74.1 dB, so the 0.105 LSB12 of thermal noise and the block errors leave
+no room. With FILT high the same bits reach 78.79 dB at tt (see Modes), but the row
+judges the base mode and stays missed.
 
 ## Open items
 
-These items of the plan hold no locked row and stay open, with their
-reasons in `signoff/pending`:
+These items hold no locked row and stay open, with their reasons and the
+attempts made in `signoff/pending`:
 
 - The OTA's output common mode at the first strobe of a conversion reads
-  3.94 (tt), 2.45 (ss_cold) and 7.01 mV (ff_hot), and up to 10.96 mV on the
-  mismatch samples, against 5 mV.
-- Most switch sizes miss the plan's 5 kOhm at ss_cold, while settle and the
-  conversions are met with them.
+  3.98 (tt), 2.17 (ss_cold) and 7.47 mV (ff_hot), and up to 9.11 mV on the
+  mismatch samples, against the plan's 5 mV.
+- One switch misses the settling budget at ss_cold in the tg bench (the
+  top-plate switch to VCMI, read with both terminals at the kicked level),
+  while settle and the conversions are met.
 - At ff, 125 C, 1.62 V, a crossing beyond the three corners, capacitor B's
-  noise-coupling gain reads 1.021 against the 0.98 to 1.02 window. The
-  whole circuit has not been run there.
-- The OTA's gain at ff_hot is 58.98 dB against 60 dB.
-- The comparator gate's common mode has been run over 128 cycles on
-  transistors at tt only.
+  noise-coupling gain read 1.021 against the 0.98 to 1.02 window (crossings
+  run of 2026-12-22). The whole circuit has not been run there.
+- The OTA's gain at ff_hot is 58.97 dB against the plan's 60 dB.
+- The channel multiplexer is not built, and only the integrator core is
+  drawn. No cell has a LEF yet.
 
 ## Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the design. It
-must turn the named row from met to missed.
+must turn the named row from met to missed. `ncbuf_miller_size` does so at
+tt and ss_cold, but at ff_hot the model bench cannot measure the adder with
+the slow buffer and gives no value, which the sign-off does not count as a
+catch; it is listed in `signoff/pending`.
 
 | fault | slip | caught by |
 |---|---|---|
 | `bias_startup_sense` | the start-up sense transistor of the bias cell takes its gate from the wrong node, so the core can stay at zero current | `bias_start` |
-| `ncbuf_miller_size` | both Miller capacitors of the noise-coupling buffer drawn 35 um square instead of 13 um, about seven times too large | `model_sndr`: g_b falls to 0.817 at ss_cold, where the model reads 67.3 dB and 2.75 LSB12 (0.896 and 70.7 dB at tt) |
+| `ncbuf_miller_size` | both Miller capacitors of the noise-coupling buffer drawn 35 um square instead of 13 um, about seven times too large | `model_sndr`: at tt the adder bench fits g_b = -2.7 (the buffer no longer copies the gates) and the model reads 6.2 dB; at ss_cold g_b falls to 0.818 and the model reads 67.4 dB |
 | `intcap_missing_via` | a via left out on one Ci unit of the drawn integrator network | LVS of `intcap` |
-| `logic_a1_kept` | the logic clears A2 but not A1 between conversions | `logic_bench` |
+| `logic_a1_kept` | the logic clears A2 and A3 but not A1 between conversions | `logic_bench` |
+| `logic_chop_slip` | the logic applies the chopper sequence one cycle late, c[n-1] in cycle n | `logic_bench`: with a large integrator offset in the model, CHOP no longer removes it |
 
 ## Plots
 
