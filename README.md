@@ -67,13 +67,15 @@ and 0 of full scale and two that are neither symmetric nor round (u =
 -0.5617 and +0.2843). At tt the transistors read -29453, +29453, -24459,
 +12354 and 29, and the model the same but 0 at midscale.
 
-Five planted faults are caught: a start-up slip in the bias cell
-(`bias_start`), Miller capacitors of the noise-coupling buffer drawn seven
-times too large, which moves the model's SNDR to 6.2 dB at tt and 67.4 dB at
-ss_cold (`model_sndr`), a missing via on one Ci unit of the drawn core (LVS
-of `intcap`), A1 left uncleared between conversions in the logic
+Four planted faults are caught: a start-up slip in the bias cell
+(`bias_start`), a missing via on one Ci unit of the drawn core (LVS of
+`intcap`), A1 left uncleared between conversions in the logic
 (`logic_bench`), and the chopper sequence applied one cycle late
-(`logic_bench`). The datasheet (`doc/datasheet.md`) gives the block
+(`logic_bench`). The fifth, Miller capacitors of the noise-coupling buffer
+drawn seven times too large, moves the model's SNDR to 6.2 dB at tt and
+67.4 dB at ss_cold, but at ff_hot the model bench cannot measure the adder
+with the slow buffer and gives no value, which the sign-off does not count
+as a catch (`signoff/pending`). The datasheet (`doc/datasheet.md`) gives the block
 parameters per corner and the plots.
 
 Without mismatch the circuit is symmetric and the loop is odd-symmetric, so

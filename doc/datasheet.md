@@ -241,6 +241,11 @@ integrator; p from the OTA's DC gain (p = 1/(1 + a/A0)); the offset from a
 slow ramp on the comparator; the noise from `.noise` of each phase's
 network.
 
+The table below comes from the sign-off run of 4bd79ca (2026-12-22), before
+the chopper switches were added. The model rows of Performance come from the
+present run, with the parameters that it simulated, which its model bench
+prints.
+
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | a, integrator step | 0.3959 | 0.3963 | 0.3951 |
