@@ -333,7 +333,7 @@ caught at every corner. The run is over the project's ceiling of 200
 core-minutes (MD1), by the agreement runs with five conversions (about 15
 core-minutes a corner against 10 before), the chopper's devices in every
 whole-circuit run and the larger logic in the flow; room has not yet been
-made. The times a run below are wall times of each run in that CI run, with
+made. A second `.ci/run` in a fresh clone of 214caa9, with that fault on the pending list, took 36.3 minutes and 209 core-minutes and passed (SIGNOFF PASS for ota and intcap, SIGNOFF OPEN for neptic). The times a run below are wall times of each run in the run of 28cdb6c, with
 up to eight runs at once. Before the modes, conv32 took 8.8 to 11.5 minutes
 a run and agree 9.8 to 10.9.
 
