@@ -51,7 +51,7 @@ simulated at each corner.
 | model_inl | <= 2 LSB12 | 0.75, 0.65, 0.70 | tt, ss_cold, ff_hot | model with block parameters from the schematic and the extracted core | met |
 | model_sndr | >= 70 dB | 73.16, 73.77, 72.54 | tt, ss_cold, ff_hot | as above, thermal noise estimated from .noise | met |
 | model_sndr_stretch (stretch) | >= 74 dB | 73.16 | tt | as above | missed, printed only |
-| model_sndr_filt (the project's row) | >= 74 dB | 78.79, 79.27, 77.27 | tt, ss_cold, ff_hot | as above, FILT high | met |
+| model_sndr_filt (the project's row) | >= 74 dB | 78.79, 79.27, 77.27 (upper bounds that count flicker noise as white) | tt, ss_cold, ff_hot | as above, FILT high | met |
 | model_inl_filt (the project's row) | <= 2 LSB12 | 0.43, 0.54, 0.33 | tt, ss_cold, ff_hot | as above, FILT high | met |
 | agree | <= 2 codes | 0, 0, 0 | tt, ss_cold, ff_hot | model against the whole circuit, 32 cycles, CHOP and FILT high, five inputs | met |
 | agree_flips, agree_slips (the project's rows) | 0 | 0 in every run | tt, ss_cold, ff_hot | as above | met |
@@ -78,10 +78,10 @@ with the slow buffer and gives no value, which the sign-off does not count
 as a catch (`signoff/pending`). The datasheet (`doc/datasheet.md`) gives the block
 parameters per corner and the plots.
 
-Without mismatch the circuit is symmetric and the loop is odd-symmetric, so
-the midscale code is exactly 0 and the midscale error exactly 0 at every
-corner. With no held bit A2 is always even, so a 32-cycle code moves in steps
-of 165.5 (0.65 LSB8).
+Without mismatch the midscale code is 0. The codes at -90 % and +90 % can
+land one step (10.6 codes at 128 cycles) apart in size, a midscale error of
+0.33 LSB12. With no held bit A2 is always even, so a 32-cycle code moves in
+steps of 165.5 (0.65 LSB8).
 
 With the kit latch that once retimed sel, two of the 30 conversions of a
 mismatch run had a cycle in which the latch took its new input inside the
@@ -167,7 +167,8 @@ meets every row, but one planted fault is not caught at every corner, so it
 is not signed off now (SIGNOFF OPEN with that fault on the pending list). The whole circuit converts on transistors at every corner and on the
 mismatch run, with its integrator core drawn and extracted
 (`doc/ota_layout.png`, `doc/intcap_layout.png`). FILT and CHOP are built in
-the logic, the model and the transistors: the model meets 74 dB with FILT
+the logic, the model and the transistors: the model's estimate, an upper
+bound that counts flicker noise as white, gives 74 dB or more with FILT
 high at every corner, and the transistors agree with the model with both
 modes high at every corner. The real-number model runs with block
 parameters simulated at each corner, and the logic is placed and routed
@@ -276,7 +277,7 @@ stored error").
 
 | figure | FILT low | FILT high | from |
 |---|---|---|---|
-| SNDR at -1 dBFS, 128 cycles (tt, ss_cold, ff_hot) | 73.16, 73.77, 72.54 dB | 78.79, 79.27, 77.27 dB | model bench of the CI run |
+| SNDR at -1 dBFS, 128 cycles (tt, ss_cold, ff_hot) | 73.16, 73.77, 72.54 dB | 78.79, 79.27, 77.27 dB (upper bounds that count flicker noise as white) | model bench of the CI run |
 | INL after endpoint correction, 128 cycles | 0.75, 0.65, 0.70 LSB12 | 0.43, 0.54, 0.33 LSB12 | model bench of the CI run |
 | gain error before trim, from the codes at -90 % and +90 %, 128 and 32 cycles | -0.050 %, -0.11 % | -0.036 %, -0.48 % | ideal loop (`model/loop.py`) |
 

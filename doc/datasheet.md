@@ -126,7 +126,7 @@ floating gates.
 
 | figure | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|
-| SNDR at -1 dBFS, 128 cycles, FILT high | 78.79 dB | 79.27 dB | 77.27 dB | model |
+| SNDR at -1 dBFS, 128 cycles, FILT high | 78.79 dB (upper bound, see Block parameters of the model) | 79.27 dB (upper bound) | 77.27 dB (upper bound) | model |
 | INL at 128 cycles, FILT high | 0.43 LSB12 | 0.54 LSB12 | 0.33 LSB12 | model |
 | agreement with CHOP and FILT high, five inputs, 32 cycles | 0 codes | 0 codes | 0 codes | model against the whole circuit |
 | settling after a reversal at the peak of x | 0.00032 % | 0.0094 % | 0.00025 % | extracted core |
@@ -164,7 +164,7 @@ simulated at that corner. The rows of the specification judge the base mode
 | model_inl, INL at 128 cycles after endpoint correction | <= 2 LSB12 | 0.75 | 0.65 | 0.70 | model |
 | model_sndr, SNDR at -1 dBFS, 128 cycles, thermal noise on | >= 70 dB | 73.16 | 73.77 | 72.54 | model |
 | model_sndr_stretch (stretch row) | >= 74 dB | 73.16 | | | model |
-| model_sndr_filt (project), as model_sndr with FILT high | >= 74 dB | 78.79 | 79.27 | 77.27 | model |
+| model_sndr_filt (project), as model_sndr with FILT high | >= 74 dB | 78.79 (upper bound, see Block parameters of the model) | 79.27 (upper bound) | 77.27 (upper bound) | model |
 | model_inl_filt (project), as model_inl with FILT high | <= 2 LSB12 | 0.43 | 0.54 | 0.33 | model |
 | agree, largest difference of the 8-bit codes, CHOP and FILT high | <= 2 codes | 0 | 0 | 0 | model against the whole circuit |
 | clkgen_ch_window, clkgen_ch_cycle (project), chopper edges outside SEL's window, cycles with the wrong level | 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
@@ -178,7 +178,9 @@ simulated at that corner. The rows of the specification judge the base mode
 The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high
 resistors and capacitors) and ff_hot (ff, 125 C, 1.98 V, low resistors and
 capacitors). The transistor conversions read -29487, +29487 and 0 at 128
-cycles and -29458, +29458 and 0 at 32 cycles at every corner. The
+cycles and -29458, +29458 and 0 at 32 cycles at every corner, with the
+inputs driven through 1 kOhm and 2 pF at each pin. In other runs a code at
+-90 % or +90 % can land one step (10.6 codes at 128 cycles) further. The
 three-point error is taken after endpoint correction through the codes at
 -90 % and +90 % of full scale. The power comprises the analog supply and
 reference currents over 20 converting cycles and the logic's internal,
@@ -203,15 +205,14 @@ scale.
 | offset at 128 cycles (conv128; mismatch from the offsets run) | 0 | | | -635 to +519 codes with CHOP low (up to 39.7 LSB12, 11.6 mV), -11 to +11 with CHOP high (0.7 LSB12) |
 | gain error at 128 cycles (conv128) | -0.014 % | | | |
 
-Without mismatch the circuit is symmetric and the offset is exactly 0. At
-32 cycles the code moves in steps of 165.5, so the offset of a mismatch
-sample is read to that step, and the gain error is mostly the quantization
-of the two end codes (the ideal loop gives -0.11 %). The offsets run
-(`make offsets`, `doc/offsets.rst`) converts 0 V at 128 cycles on the 10
-samples with CHOP low and high. Where the offset comes from is in
-`doc/offset_split.rst`: on the two worst samples (of the circuit before the
-chopper) the OTA's input pair and the difference of the two noise-coupling
-buffers' offsets made almost all of it.
+Without mismatch the offset is 0. At 32 cycles the code moves in steps of
+165.5, so the offset of a mismatch sample is read to that step, and the gain
+error is mostly the quantization of the two end codes (the ideal loop gives
+-0.11 %). The offsets run (`make offsets`, `doc/offsets.rst`) converts 0 V
+at 128 cycles on the 10 samples with CHOP low and high. Where the offset
+comes from is in `doc/offset_split.rst`: on the two worst samples (of the
+circuit before the chopper) the OTA's input pair and the difference of the
+two noise-coupling buffers' offsets made almost all of it.
 
 ## Drawn cells
 
@@ -265,12 +266,16 @@ prints.
 
 ngspice has no periodic noise analysis, so the noise is an estimate: the
 stationary `.noise` of each phase's network, integrated and taken as one
-sample a cycle. Noise that enters the integrator's input (the sampling on
-Cs and the integrating OTA) leaves the loop unshaped and makes up most of
-the total (0.100 of 0.105 LSB12 at tt). Noise at the adder and at the
-comparator's gates is shaped by the loop. The comparator's own noise is not
-included, because a latch has no small-signal operating point. The corners
-run without mismatch, so the offset is the nominal comparator's threshold.
+sample a cycle. This counts the OTA's flicker noise as white. Flicker noise
+changes little over a conversion and passes the decimation almost whole, so
+the model's SNDR figures are upper bounds, most of all with FILT high, where
+the thermal noise dominates. Noise that enters the integrator's input (the
+sampling on Cs and the integrating OTA) leaves the loop unshaped and makes
+up most of the total (0.100 of 0.105 LSB12 at tt). Noise at the adder and at
+the comparator's gates is shaped by the loop. The comparator's own noise is
+not included, because a latch has no small-signal operating point. The
+corners run without mismatch, so the offset is the nominal comparator's
+threshold.
 
 The OTA's gain at ff_hot is 1 dB under the plan's 60 dB. The model rows at
 ff_hot are met with that corner's leak (p = 0.99956).
@@ -280,8 +285,8 @@ ff_hot are met with that corner's leak (p = 0.99956).
 The stretch row asks for 74 dB at tt in the base mode. The model reads
 73.18 dB there. With no noise at all the loop's plain decimation weights
 give 74.1 dB, so the 0.105 LSB12 of thermal noise and the block errors leave
-no room. With FILT high the same bits reach 78.79 dB at tt (see Modes), but the row
-judges the base mode and stays missed.
+no room. With FILT high the estimate, an upper bound, reads 78.79 dB at tt
+(see Modes), but the row judges the base mode and stays missed.
 
 ## Open items
 
